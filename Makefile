@@ -1,0 +1,94 @@
+# lovdropreg build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+
+LEAVES := ref_ladder sa_comparator gate_driver switch_unit
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists clean test setup main
+all: netlists cosim synth
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and memory undo so that parallel runs do not collide
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)
+
+# Controller
+CTRL_RTL := rtl/ldo_ctrl.sv
+CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+.PHONY: cosim synth synth-timing test-rtl test-gates test-scripts falling-load
+
+cosim: $(BUILD)/cosim/ldo_ctrl_cosim.so
+
+# vlnggen names its library after a source ending in .v, so with .sv sources it writes ".so" and we rename it
+$(BUILD)/cosim/ldo_ctrl_cosim.so: rtl/ldo_ctrl_cosim.sv $(CTRL_RTL)
+	rm -rf $(@D)/_obj_dir $(@D)/.so
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --top-module ldo_ctrl_cosim $(abspath rtl/ldo_ctrl_cosim.sv) $(abspath $(CTRL_RTL))
+	mv $(@D)/.so $@
+
+synth: $(BUILD)/synth/ldo_ctrl.v $(BUILD)/synth/ldo_ctrl.spice
+
+$(BUILD)/synth/ldo_ctrl.json: $(CTRL_RTL) scripts/synth_ldo_ctrl.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp TERM=dumb yosys -q -l $(@D)/yosys.log -c scripts/synth_ldo_ctrl.tcl
+
+$(BUILD)/synth/ldo_ctrl.v: $(BUILD)/synth/ldo_ctrl.json
+
+$(BUILD)/synth/ldo_ctrl.spice: $(BUILD)/synth/ldo_ctrl.json scripts/yosys_to_spice.py
+	python3 scripts/yosys_to_spice.py $< $(CTRL_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+synth-timing: $(BUILD)/synth/ldo_ctrl.v
+	sta -no_init -exit scripts/sta_ldo_ctrl.tcl | tee $(BUILD)/synth/sta.log
+
+test-rtl:
+	mkdir -p $(BUILD)/sim
+	$(IVERILOG) -o $(BUILD)/sim/ldo_ctrl_tb.vvp tests/ldo_ctrl_tb.sv $(CTRL_RTL)
+	vvp -n $(BUILD)/sim/ldo_ctrl_tb.vvp
+	$(IVERILOG) -o $(BUILD)/sim/ldo_ctrl_loop_tb.vvp tests/ldo_ctrl_loop_tb.sv $(CTRL_RTL)
+	vvp -n $(BUILD)/sim/ldo_ctrl_loop_tb.vvp
+
+# Falling-load case of the controller in its behavioural plant, one figure for the sign-off
+falling-load:
+	@mkdir -p $(BUILD)/sim
+	@$(IVERILOG) -o $(BUILD)/sim/ldo_ctrl_loop_tb.vvp tests/ldo_ctrl_loop_tb.sv $(CTRL_RTL)
+	@vvp -n $(BUILD)/sim/ldo_ctrl_loop_tb.vvp
+
+test-gates: $(BUILD)/synth/ldo_ctrl.v
+	mkdir -p $(BUILD)/sim
+	iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/sim/ldo_ctrl_gates_tb.vvp \
+		tests/ldo_ctrl_tb.sv $< $(CTRL_CELLS)/verilog/primitives.v $(CTRL_CELLS)/verilog/sky130_fd_sc_hd.v
+	vvp -n $(BUILD)/sim/ldo_ctrl_gates_tb.vvp
+
+test-scripts:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+# Python packages and the xschem folder that a fresh machine lacks
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(HOME)/.xschem
+
+# Everything that runs without the sign-off
+test: setup
+	$(MAKE) all
+	$(MAKE) test-rtl test-gates test-scripts
+
+# Start-up and the 2 mA step at tt, with plots of VOUT and the code
+PLOTS := doc/plots
+main: setup
+	$(MAKE) all
+	signoff sim signoff/lovdropreg.toml startup --corner tt
+	signoff sim signoff/lovdropreg.toml step --corner tt
+	python3 scripts/plot_run.py $(BUILD)/signoff/lovdropreg.sim.startup/spec/startup/tt/startup.txt \
+		$(PLOTS)/startup_tt.png --title "Start-up from 0 V at 20 uA, tt"
+	python3 scripts/plot_run.py $(BUILD)/signoff/lovdropreg.sim.step/spec/step/tt/step.txt \
+		$(PLOTS)/step_tt.png --title "Load step from 20 uA to 2 mA, tt" --zoom 2.9e-6 10e-6

@@ -1,0 +1,90 @@
+* lovdropreg regulation, ripple and efficiency at 20 uA, 1 mA and 2 mA
+
+.include board.inc
+.include loop.inc
+
+.param treset=0.1u iload=1m
+iload vout 0 {iload}
+
+.ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21} v(xana.vref)={vtop*20/21} v(xana.vref_l)={vtop*13/14}
+
+.control
+save v(vout) i(vbat)
+
+* The loop needs about 2N cycles to find a code N from zero, so the codes for
+* 1 mA and 2 mA are first estimated open loop and then preloaded through the
+* test mode. Figures are kept in variables because each run starts a new plot.
+
+* code 128 held open loop at 1 mA, its current from the slope of VOUT
+alterparam testing=1
+alterparam preload=128
+alterparam tpreload=1u
+reset
+tran 10n 0.8u
+meas tran v_early find v(vout) at=0.4u
+meas tran v_late find v(vout) at=0.8u
+let i_half = 1m + 100n * (v_late - v_early) / 0.4u
+let code_mid = floor(128 * 1m / i_half + 0.5)
+let code_heavy = floor(128 * 2m / i_half + 0.5)
+if code_mid > 255
+  let code_mid = 255
+end
+if code_heavy > 255
+  let code_heavy = 255
+end
+print i_half code_mid code_heavy
+set code_mid = "$&code_mid"
+set code_heavy = "$&code_heavy"
+
+* 20 uA from code 0
+alterparam iload=20u
+alterparam testing=0
+reset
+tran 10n 3u
+meas tran v_light avg v(vout) from=1.5u to=3u
+let error_light = abs(v_light - 0.9)
+set error_light = "$&error_light"
+
+* 1 mA from its estimated code
+alterparam iload=1m
+alterparam testing=1
+alterparam preload = $code_mid
+alterparam tpreload=0.5u
+reset
+tran 10n 5u
+meas tran v_mid avg v(vout) from=2u to=5u
+meas tran ripple pp v(vout) from=2u to=5u
+let error_mid = abs(v_mid - 0.9)
+set error_mid = "$&error_mid"
+let ripple_mv = ripple * 1000
+set ripple_mv = "$&ripple_mv"
+
+* 2 mA from its estimated code
+alterparam iload=2m
+alterparam preload = $code_heavy
+reset
+tran 10n 5u
+meas tran v_heavy avg v(vout) from=2u to=5u
+let error_heavy = abs(v_heavy - 0.9)
+
+* vbat sources the current, so its branch current is negative. The charge that
+* goes into the output capacitor over the window is not drawn by the load.
+meas tran i_heavy avg i(vbat) from=2u to=5u
+meas tran v_heavy_start find v(vout) at=2u
+meas tran v_heavy_stop find v(vout) at=5u
+let i_cap = 100n * (v_heavy_stop - v_heavy_start) / 3u
+let efficiency_pct = 100 * 2m / (-i_heavy - i_cap)
+
+* worst of the three
+let error_max = error_heavy
+if $error_mid > error_max
+  let error_max = $error_mid
+end
+if $error_light > error_max
+  let error_max = $error_light
+end
+let error_max_mv = error_max * 1000
+let ripple_mv = $ripple_mv
+print error_max_mv ripple_mv efficiency_pct
+rusage totalcputime
+.endc

@@ -1,0 +1,148 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "dnl.py"
+CASES = ROOT / "tests" / "cases"
+LSB = 12e-6
+LEAKAGE = 5e-9
+
+
+def write(folder, currents):
+    """Two columns, as ngspice wrdata writes a vector with no scale."""
+    text = "".join(f" {value:.8e}  {value:.8e}\n" for value in currents)
+    (folder / "array_current.txt").write_text(text)
+
+
+def run(folder):
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def from_steps(steps):
+    """Code currents from 255 step sizes given in LSB."""
+    return LEAKAGE + LSB * np.concatenate([[0], np.cumsum(steps)])
+
+
+def test_ideal_ramp(tmp_path):
+    write(tmp_path, from_steps(np.ones(255)))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["dnl_max_lsb"] < 1e-3
+    assert figures["monotonic"] == 1
+    assert figures["lsb_ua"] == pytest.approx(12.0, rel=1e-4)
+    assert figures["leakage_ua"] == pytest.approx(0.005, rel=1e-3)
+
+
+def test_one_step_doubled(tmp_path):
+    steps = np.ones(255)
+    steps[127] = 2
+    write(tmp_path, from_steps(steps))
+    code, figures = run(tmp_path)
+    lsb = 256 / 255
+    assert code == 0
+    assert figures["dnl_max_lsb"] == pytest.approx(2 / lsb - 1, abs=1e-3)
+    assert figures["dnl_worst_code"] == 128
+    assert figures["lsb_ua"] == pytest.approx(12 * lsb, rel=1e-4)
+    assert figures["monotonic"] == 1
+
+
+# Steps at codes 50 and 150, in LSB, and the expected worst |DNL| and its code.
+# The LSB is scaled by the total of the steps over 255.
+WORST = [
+    ((1.6, 0.1), 150),   # +0.6 then -0.9
+    ((0.1, 1.6), 50),    # -0.9 then +0.6
+    ((0.4, 1.9), 150),   # -0.6 then +0.9
+    ((1.9, 0.4), 50),    # +0.9 then -0.6
+]
+
+
+@pytest.mark.parametrize("pair, worst_code", WORST)
+def test_worst_in_both_orders(tmp_path, pair, worst_code):
+    steps = np.ones(255)
+    steps[49], steps[149] = pair
+    write(tmp_path, from_steps(steps))
+    code, figures = run(tmp_path)
+    lsb = (253 + sum(pair)) / 255
+    big = max(pair, key=lambda step: abs(step / lsb - 1))
+    assert code == 0
+    assert figures["dnl_worst_code"] == worst_code
+    assert figures["dnl_max_lsb"] == pytest.approx(abs(big / lsb - 1), abs=1e-3)
+    assert figures["dnl_max_lsb"] > 0.85
+
+
+def test_not_monotonic(tmp_path):
+    steps = np.ones(255)
+    steps[63] = -0.2
+    write(tmp_path, from_steps(steps))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["monotonic"] == 0
+    assert figures["dnl_worst_code"] == 64
+    assert figures["dnl_max_lsb"] == pytest.approx(1 + 0.2 * 255 / 253.8, abs=1e-3)
+
+
+def test_flat_step_is_not_monotonic(tmp_path):
+    steps = np.ones(255)
+    steps[199] = 0
+    write(tmp_path, from_steps(steps))
+    code, figures = run(tmp_path)
+    lsb = 254 / 255
+    assert code == 0
+    assert figures["monotonic"] == 0
+    assert figures["dnl_worst_code"] == 200
+    assert figures["dnl_max_lsb"] == pytest.approx(1, abs=1e-3)
+    assert figures["lsb_ua"] == pytest.approx(12 * lsb, rel=1e-4)
+
+
+def test_leakage_keeps_its_sign(tmp_path):
+    write(tmp_path, from_steps(np.ones(255)) - 2 * LEAKAGE)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["leakage_ua"] == pytest.approx(-0.005, rel=1e-3)
+    assert figures["lsb_ua"] == pytest.approx(12.0, rel=1e-4)
+
+
+def test_reversed_ramp_fails(tmp_path):
+    write(tmp_path, from_steps(np.ones(255))[::-1])
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "dnl_max_lsb" not in figures
+
+
+def test_extra_code_fails(tmp_path):
+    write(tmp_path, LEAKAGE + LSB * np.arange(257))
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_unfilled_vector_fails(tmp_path):
+    write(tmp_path, np.arange(256.0))
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_missing_file(tmp_path):
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+@pytest.mark.parametrize("case", ["dnl_short.txt", "dnl_garbled.txt", "dnl_empty.txt", "dnl_nan.txt"])
+def test_bad_file(tmp_path, case):
+    (tmp_path / "array_current.txt").write_text((CASES / case).read_text())
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
