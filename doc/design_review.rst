@@ -22,8 +22,9 @@ without simulation.
      - serious
      - At least 20 pF of MOS-gate decoupling on each ladder tap. Benches
        start the taps at their DC values.
-     - offset bench (kick_mv printed beside offset_mv), dc_error and
-       dc_error_mismatch rows.
+     - offset bench (kick_mv printed beside offset_mv, mean -0.06 mV and
+       sigma 0.12 mV over 30 samples), dc_error and dc_error_mismatch rows
+       (worst 3.44 mV over 10 samples).
    * - The drawn switch array had no DRC, LVS or extraction check, because
        the only configuration is of kind models.
      - serious
@@ -43,7 +44,10 @@ without simulation.
      - A CPU table with a ceiling of 150 CPU-minutes, codes stepped every
        25 ns in the dnl bench, VOUT and taps started at their DC values,
        faults aimed at short rows.
-     - The measured CPU table in the README.
+     - The measured CPU table in the README. On the CI run of this release
+       the benches took 104 CPU-minutes against 100 in the plan, with the dnl
+       bench at 45 against 30 and the step bench at 17.5 against 16. The
+       sign-off as a whole took 96 CPU-minutes of user time.
    * - Start-up trips over-voltage at every corner, and a stale crossing
        register trips it again at tt and fast_hot.
      - minor
