@@ -76,9 +76,9 @@ The ladder divides vtop into VREF (20/21 of vtop) and VREF_L (13/14), and vtop i
 
 The crossing register is also cleared after 32 cycles at code 0, because at light load a stale value from a heavy load would send the next mean far above the load. In test mode the code follows test_code every cycle and test_cmp carries below. Leaving test mode loads the crossing register with the code, so the loop starts tracking from it.
 
-The power stage is 255 units of four pfet_01v8_lvt in series (W 3.3 um, L 0.35 um each), grouped 1, 2, 4 ... 128. The stack keeps the leakage of the whole array to 5.9 uA at fast_hot while a unit still gives about 13 uA at slow_cold (3.34 mA full scale, from benches/array.sp).
+The power stage is 255 units of four pfet_01v8_lvt in series (W 3.3 um, L 0.35 um each), grouped 1, 2, 4 ... 128. The stack keeps the leakage of the whole array to 5.9 uA at fast_hot while a unit still gives about 13 uA at slow_cold (3.34 mA full scale, from the benches/array.sp runs of 2026-12-23 listed under Design benches).
 
-The start-up and step runs below show the tracking at work. In the step, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight per cycle, and at the upward crossing it halves to the mean with the cleared register (156 and 0 give 78). From there it moves by one per cycle, and each later crossing takes the mean of the last two (63 and 78 give 70). The plots come from `make main` at tt.
+The start-up and step runs below show the tracking at work. In the step, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight per cycle, and at the upward crossing it halves to the mean with the cleared register (156 and 0 give 78). From there it moves by one per cycle, and each later crossing takes the mean of the last two (63 and 78 give 70). The plots come from the `make main` run of 2026-12-23 on the tree of commit 5cccf78.
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
@@ -110,7 +110,7 @@ The start-up and step runs below show the tracking at work. In the step, the cod
 
 ## Design benches
 
-These decks are run by hand with `signoff sim` from a scratch configuration that adds them as benches. They are not part of CI.
+These decks are run by hand with `signoff sim` from a scratch configuration that adds them as benches. They are not part of CI. The figures are from their runs of 2026-12-23 on the present cells, at the corner named beside each.
 
 | Deck | What it checks | Last figures |
 |---|---|---|
@@ -150,7 +150,7 @@ The CPU time of each bench in the same CI run, from the elapsed time that ngspic
 | dnl | 20 | 45.0 | 30 |
 | benches in all | 73 | 103.9 | 100 |
 
-The build took 0.2 CPU-minutes and the tests 0.4. The whole sign-off took 96 CPU-minutes of user time (bash's time of the signoff command and its children), which is less than the benches' sum because ngspice's figure is elapsed time and also counts time spent waiting for a core. The dnl line is over its allotment by half, and the step line by a tenth. The plan gives the parts still to come (model, logic, flow and faults) 43 CPU-minutes, which would bring the whole of CI to about 140 CPU-minutes, inside the plan's ceiling of 150.
+The build took 0.2 CPU-minutes and the tests 0.4. The whole sign-off took 96 CPU-minutes of user time (bash's time of the signoff command and its children), which is less than the benches' sum. ngspice's figure is elapsed time, so it counts any time a run waited for a core. The dnl line is over its allotment by half, and the step line by a tenth. The plan gives the parts still to come (model, logic, flow and faults) 43 CPU-minutes, which would bring the whole of CI to about 140 CPU-minutes, inside the plan's ceiling of 150.
 
 ## Repository
 
