@@ -7,7 +7,7 @@ LEAVES := ref_ladder sa_comparator gate_driver switch_unit
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists clean test setup main
-all: netlists cosim synth
+all: netlists cosim synth layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf $(BUILD)
+
+# Switch array layout
+# The GDS is redrawn on every call, because it takes a second and a stale one would hide a script change.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+layout:
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/switch_array.gds
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/switch_array.tcl \
+		< /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/switch_array.gds || { tail $(BUILD)/layout/magic.log; exit 1; }
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $(BUILD)/layout/switch_array.gds doc/plots/switch_array_layout.png
 
 # Controller
 CTRL_RTL := rtl/ldo_ctrl.sv
@@ -81,6 +96,32 @@ setup:
 test: setup
 	$(MAKE) all
 	$(MAKE) test-rtl test-gates test-scripts
+
+# Corner crossings outside CI, one run folder per bench and crossing (make -j 3 crossings)
+CROSSINGS := slow_hot fast_hot_low fast_cold slow_passives_low fast_passives_high
+CROSSING_BENCHES := step dc array offset comparator_delay
+CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(b).$(c).log))
+
+.PHONY: crossings crossing-runs long-dc
+crossings: setup
+	$(MAKE) all
+	$(MAKE) crossing-runs
+
+crossing-runs: $(CROSSING_LOGS)
+
+# signoff empties its --out folder, so the log is kept beside it
+$(BUILD)/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		-j 1 --out $(BUILD)/crossings/$* > $@.part
+	mv $@.part $@
+
+# The dc window checked against 30 us runs at the three sign-off corners
+long-dc: setup
+	$(MAKE) all
+	@mkdir -p $(BUILD)/crossings
+	signoff sim signoff/lovdropreg.toml dc --samples 0 --at tdc=30u -j 3 --out $(BUILD)/crossings/long_dc \
+		> $(BUILD)/crossings/long_dc.log
 
 # Start-up and the 2 mA step at tt, with plots of VOUT and the code
 PLOTS := doc/plots

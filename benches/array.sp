@@ -1,8 +1,10 @@
 * switch array with its gate drivers: full scale, leakage and gate edges
 
-* The 1 nH bond wires would otherwise force sub-nanosecond steps through
+* The 1 nH bond wire would otherwise force sub-nanosecond steps through
 * harmless ringing.
 .option chgtol=1e-13
+
+.include ../spice/power_stage.spice
 
 * battery through 0.2 Ohm and 1 nH to the board, where vin and vin_ctrl are joined
 vbat bat 0 {vdd}
@@ -27,32 +29,13 @@ xbuf5 code 0 0 vin_ctrl vin_ctrl bit5 sky130_fd_sc_hd__buf_2
 xbuf6 code 0 0 vin_ctrl vin_ctrl bit6 sky130_fd_sc_hd__buf_2
 xbuf7 code 0 0 vin_ctrl vin_ctrl bit7 sky130_fd_sc_hd__buf_2
 
-* gate drivers, copies per group as in the analog core
-xdrv0 bit0 g0 vin_ctrl 0 gate_driver
-xdrv1 bit1 g1 vin_ctrl 0 gate_driver
-xdrv2 bit2 g2 vin_ctrl 0 gate_driver
-xdrv3 bit3 g3 vin_ctrl 0 gate_driver
-xdrv4 bit4 g4 vin_ctrl 0 gate_driver
-xdrv5a bit5 g5 vin_ctrl 0 gate_driver
-xdrv5b bit5 g5 vin_ctrl 0 gate_driver
-xdrv6a bit6 g6 vin_ctrl 0 gate_driver
-xdrv6b bit6 g6 vin_ctrl 0 gate_driver
-xdrv6c bit6 g6 vin_ctrl 0 gate_driver
-xdrv6d bit6 g6 vin_ctrl 0 gate_driver
-xdrv7a bit7 g7 vin_ctrl 0 gate_driver
-xdrv7b bit7 g7 vin_ctrl 0 gate_driver
-xdrv7c bit7 g7 vin_ctrl 0 gate_driver
-xdrv7d bit7 g7 vin_ctrl 0 gate_driver
-xdrv7e bit7 g7 vin_ctrl 0 gate_driver
-xdrv7f bit7 g7 vin_ctrl 0 gate_driver
-xdrv7g bit7 g7 vin_ctrl 0 gate_driver
-xdrv7h bit7 g7 vin_ctrl 0 gate_driver
-
-xarray g0 g1 g2 g3 g4 g5 g6 g7 vin vout switch_array
+* gate drivers, array and vin_ctrl decoupling of the analog core
+xstage bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vin vin_ctrl 0 vout power_stage
 
 .control
 set num_threads=1
-save i(vhold) v(vin_ctrl) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
+save i(vhold) v(vin_ctrl) v(xstage.gate0) v(xstage.gate1) v(xstage.gate2) v(xstage.gate3)
++ v(xstage.gate4) v(xstage.gate5) v(xstage.gate6) v(xstage.gate7)
 tran 0.1n 600n 0 2n
 
 * full scale and leakage, every unit off before 200 ns and on from 200 ns to 400 ns
@@ -63,22 +46,22 @@ meas tran full avg i(vhold) from=350n to=399n
 meas tran vdrive find v(vin_ctrl) at=150n
 let low = 0.1 * vdrive
 let high = 0.9 * vdrive
-meas tran on0 trig v(g0) val=$&high fall=1 targ v(g0) val=$&low fall=1
-meas tran off0 trig v(g0) val=$&low rise=1 targ v(g0) val=$&high rise=1
-meas tran on1 trig v(g1) val=$&high fall=1 targ v(g1) val=$&low fall=1
-meas tran off1 trig v(g1) val=$&low rise=1 targ v(g1) val=$&high rise=1
-meas tran on2 trig v(g2) val=$&high fall=1 targ v(g2) val=$&low fall=1
-meas tran off2 trig v(g2) val=$&low rise=1 targ v(g2) val=$&high rise=1
-meas tran on3 trig v(g3) val=$&high fall=1 targ v(g3) val=$&low fall=1
-meas tran off3 trig v(g3) val=$&low rise=1 targ v(g3) val=$&high rise=1
-meas tran on4 trig v(g4) val=$&high fall=1 targ v(g4) val=$&low fall=1
-meas tran off4 trig v(g4) val=$&low rise=1 targ v(g4) val=$&high rise=1
-meas tran on5 trig v(g5) val=$&high fall=1 targ v(g5) val=$&low fall=1
-meas tran off5 trig v(g5) val=$&low rise=1 targ v(g5) val=$&high rise=1
-meas tran on6 trig v(g6) val=$&high fall=1 targ v(g6) val=$&low fall=1
-meas tran off6 trig v(g6) val=$&low rise=1 targ v(g6) val=$&high rise=1
-meas tran on7 trig v(g7) val=$&high fall=1 targ v(g7) val=$&low fall=1
-meas tran off7 trig v(g7) val=$&low rise=1 targ v(g7) val=$&high rise=1
+meas tran on0 trig v(xstage.gate0) val=$&high fall=1 targ v(xstage.gate0) val=$&low fall=1
+meas tran off0 trig v(xstage.gate0) val=$&low rise=1 targ v(xstage.gate0) val=$&high rise=1
+meas tran on1 trig v(xstage.gate1) val=$&high fall=1 targ v(xstage.gate1) val=$&low fall=1
+meas tran off1 trig v(xstage.gate1) val=$&low rise=1 targ v(xstage.gate1) val=$&high rise=1
+meas tran on2 trig v(xstage.gate2) val=$&high fall=1 targ v(xstage.gate2) val=$&low fall=1
+meas tran off2 trig v(xstage.gate2) val=$&low rise=1 targ v(xstage.gate2) val=$&high rise=1
+meas tran on3 trig v(xstage.gate3) val=$&high fall=1 targ v(xstage.gate3) val=$&low fall=1
+meas tran off3 trig v(xstage.gate3) val=$&low rise=1 targ v(xstage.gate3) val=$&high rise=1
+meas tran on4 trig v(xstage.gate4) val=$&high fall=1 targ v(xstage.gate4) val=$&low fall=1
+meas tran off4 trig v(xstage.gate4) val=$&low rise=1 targ v(xstage.gate4) val=$&high rise=1
+meas tran on5 trig v(xstage.gate5) val=$&high fall=1 targ v(xstage.gate5) val=$&low fall=1
+meas tran off5 trig v(xstage.gate5) val=$&low rise=1 targ v(xstage.gate5) val=$&high rise=1
+meas tran on6 trig v(xstage.gate6) val=$&high fall=1 targ v(xstage.gate6) val=$&low fall=1
+meas tran off6 trig v(xstage.gate6) val=$&low rise=1 targ v(xstage.gate6) val=$&high rise=1
+meas tran on7 trig v(xstage.gate7) val=$&high fall=1 targ v(xstage.gate7) val=$&low fall=1
+meas tran off7 trig v(xstage.gate7) val=$&low rise=1 targ v(xstage.gate7) val=$&high rise=1
 
 let full_scale_ma = full * 1e3
 let leakage_ua = leak * 1e6

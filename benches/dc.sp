@@ -4,12 +4,21 @@
 .include loop.inc
 
 .param treset=0.1u iload=1m
+
+* closed-loop run length, longer only for runs that check the window below
+.param tdc=5u
+.csparam tdc={tdc}
 iload vout 0 {iload}
 
-.ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21} v(xana.vref)={vtop*20/21} v(xana.vref_l)={vtop*13/14}
+* The taps start at the operating point of the ladder itself, and VOUT at the
+* vref that the first run reads. Taps forced to their nominal values would hide
+* a ladder fault for several microseconds while the loop slews the rail.
+.param vstart={vtop*20/21}
+.ic v(vout)={vstart} v(cout_top)={vstart}
 
 .control
-save v(vout)
+set num_threads=1
+save v(vout) v(xana.vref)
 
 * The loop needs about 2N cycles to find a code N from zero, so the code is
 * first estimated open loop and then preloaded through the test mode.
@@ -31,14 +40,24 @@ if code_load < 1
   let code_load = 1
 end
 print i_half code_load
+meas tran vref_start avg v(xana.vref) from=0.6u to=0.8u
+alterparam vstart = $&vref_start
 
 * closed loop from the estimated code
 alterparam preload = $&code_load
 alterparam tpreload=0.5u
 reset
-tran 10n 5u
+tran 10n $&tdc
 meas tran v_settled avg v(vout) from=2u to=5u
 let error_mv = abs(v_settled - 0.9) * 1000
 print error_mv
+
+* whole settled run, printed only when the run is longer than the window
+if tdc > 5.001u
+  meas tran v_long avg v(vout) from=2u to=$&tdc
+  let error_long_mv = abs(v_long - 0.9) * 1000
+  let window_shift_mv = (v_settled - v_long) * 1000
+  print error_long_mv window_shift_mv
+end
 rusage totalcputime
 .endc

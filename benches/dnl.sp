@@ -1,17 +1,17 @@
 * lovdropreg switch array code sweep in test mode, VOUT held at 0.9 V
 
-* The bond wires ring by only microamperes, and the default chgtol would follow that in sub-ns steps.
+* The bond wire rings by only microamperes, and the default chgtol would follow that in sub-ns steps.
 .option chgtol=1e-13
 * Gear integration, because trapezoidal integration rings point to point on the
 * clock net after every falling edge.
 .option method=gear bypass=1
 
-.include ../spice/ldo_analog.spice
+.include ../spice/power_stage.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
 * one code per clock cycle
 .param tcode=25n
-.param thigh=20n
+.param thigh=2.5n
 
 * battery through 0.2 Ohm and 1 nH to the board, where vin and vin_ctrl are joined
 vbat bat 0 {vdd}
@@ -20,16 +20,9 @@ lbat bat_l vin 1n
 vctrl_join vin vin_ctrl 0
 vss vss 0 0
 
-* reference top from the chip
-vtop_src top_src 0 {vtop}
-rtop top_src vtop 100
-
 * 40 MHz clock through a kit clock buffer, rising edges on multiples of tcode
-* The clock is high for 20 ns so that the gates settle before the comparators
-* are reset, because the reset slows the last millivolt of gate settling. In
-* the 5 ns low phase the comparators do not fully reset, so their decisions
-* mean nothing here. Only their share of the pin current matters, and that is
-* taken out below.
+* The clock falls, and test_code changes, 2.5 ns after each rising edge, so every
+* edge of a cycle falls in one burst of short steps ahead of the code's settling.
 vclk clk_src 0 pulse(0 {vdd} {tcode-0.5n} 1n 1n {thigh-1n} {tcode})
 xclkbuf clk_src vss vss vin_ctrl vin_ctrl clk sky130_fd_sc_hd__clkbuf_4
 
@@ -45,6 +38,11 @@ vrst rst_src 0 pwl(0 0 10n 0 11n {vdd})
 rrst rst_src rst_n 1k
 vtest test_src 0 {vdd}
 rtest_en test_src test_en 1k
+
+* comparator inputs of the controller, tied low
+rbelow below vss 10k
+runder under vss 10k
+rover over vss 10k
 
 * test code: a binary count, each bit changing on a falling clock edge
 * The synchroniser lets the code follow test_code from the third rising edge,
@@ -66,47 +64,73 @@ rtc5 tc5_src tc5 1k
 rtc6 tc6_src tc6 1k
 rtc7 tc7_src tc7 1k
 
-* regulator core and controller
-xana vin vin_ctrl vss vout vtop clk code0 code1 code2 code3 code4 code5 code6 code7 below under over ldo_analog
+* controller and power stage
 xctrl clk rst_n below under over test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
 + code0 code1 code2 code3 code4 code5 code6 code7 test_cmp vin_ctrl vss ldo_ctrl_cosim
-
-* The taps are left to the operating point, which has their mismatched values.
-* Nominal values set by .ic would drift during the sweep.
+xstage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout power_stage
 
 .control
 set num_threads=1
-save i(vpin)
+save i(vpin) v(vin_ctrl) v(xstage.gate0) v(xstage.gate1) v(xstage.gate2) v(xstage.gate3)
++ v(xstage.gate4) v(xstage.gate5) v(xstage.gate6) v(xstage.gate7)
 
-* Steps of at most 1 ns keep the gates within a small fraction of a millivolt
-* while they settle. A millivolt on gate7 moves the current by about 0.2 LSB,
-* and 2 ns steps already left errors of 0.07 LSB.
+* Steps of at most 1 ns. The truncation error control cannot see the last millivolt
+* of a gate's settling, which is far inside reltol of its swing, and with 1.5 ns steps
+* code 128 already read 0.3 LSB off.
 tran 0.5n 6.5u 0 1n
 
-* Each code's current is its mean from 13.5 ns to 19.5 ns after the code's own
-* rising edge, once the gates have settled. Only the midscale steps are still
-* about 0.06 LSB off there at tt and 1.1 V. The comparators' share of
-* the pin current in that window is the same at every code. It is replaced by
-* the mean over the whole first cycle at code 0, where their charge sums to
-* zero, so code 0 reads the leakage itself.
+* Each code's current is its mean from 21 ns to 24 ns after its own rising edge.
+* Earlier windows sit on the last millivolt of gate7's settling after a midscale
+* step, where the reading depends on the step size.
 let charge = integ(i(vpin))
-linearize charge
+linearize charge v(vin_ctrl) v(xstage.gate0) v(xstage.gate1) v(xstage.gate2) v(xstage.gate3)
++ v(xstage.gate4) v(xstage.gate5) v(xstage.gate6) v(xstage.gate7)
 set sweep = $curplot
-let period = (charge[250] - charge[200]) / 25n
-let window = (charge[239] - charge[227]) / 6n
 let currents = vector(256)
+let supply = vector(256)
+let g0 = vector(256)
+let g1 = vector(256)
+let g2 = vector(256)
+let g3 = vector(256)
+let g4 = vector(256)
+let g5 = vector(256)
+let g6 = vector(256)
+let g7 = vector(256)
 let code = 0
 while code < 256
-  let start = (code + 4) * 50 + 27
-  let stop = (code + 4) * 50 + 39
-  let currents[code] = (charge[stop] - charge[start]) / 6n - window + period
+  let start = (code + 4) * 50 + 42
+  let stop = (code + 4) * 50 + 48
+  let currents[code] = (charge[stop] - charge[start]) / 3n
+  let supply[code] = v(vin_ctrl)[start]
+  let g0[code] = v(xstage.gate0)[start]
+  let g1[code] = v(xstage.gate1)[start]
+  let g2[code] = v(xstage.gate2)[start]
+  let g3[code] = v(xstage.gate3)[start]
+  let g4[code] = v(xstage.gate4)[start]
+  let g5[code] = v(xstage.gate5)[start]
+  let g6[code] = v(xstage.gate6)[start]
+  let g7[code] = v(xstage.gate7)[start]
   let code = code + 1
 end
 
 setplot new
 let array_current = {$sweep}.currents
 wrdata array_current.txt array_current
-rusage totalcputime
+
+* gates and their supply at the start of each window
+setplot new
+let code = vector(256)
+let vin_ctrl = {$sweep}.supply
+let gate0 = {$sweep}.g0
+let gate1 = {$sweep}.g1
+let gate2 = {$sweep}.g2
+let gate3 = {$sweep}.g3
+let gate4 = {$sweep}.g4
+let gate5 = {$sweep}.g5
+let gate6 = {$sweep}.g6
+let gate7 = {$sweep}.g7
+wrdata gate_sample.txt code vin_ctrl gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7
+rusage totalcputime accept rejected traniter
 .endc
 
 .end

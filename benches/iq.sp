@@ -12,6 +12,7 @@ iload vout 0 20u
 .ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21} v(xtop.xana.vref)={vtop*20/21} v(xtop.xana.vref_l)={vtop*13/14}
 
 .control
+set num_threads=1
 save v(vout) i(vctrl_meas)
 tran 10n 5u
 meas tran i_ctrl avg i(vctrl_meas) from=2u to=5u

@@ -4,12 +4,20 @@
 .include loop.inc
 
 .param treset=0.1u iload=1m
-iload vout 0 {iload}
 
-.ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21} v(xana.vref)={vtop*20/21} v(xana.vref_l)={vtop*13/14}
+* load held at 0 until tload in the 1 mA run, constant in the others
+.param held=1 tload=100u
+iload vout 0 pwl(0 {iload*held} {tload} {iload*held} {tload+100n} {iload})
+
+* The taps start at the operating point of the ladder itself, and VOUT at the
+* vref that the first run reads. Taps forced to their nominal values would hide
+* a ladder fault for several microseconds while the loop slews the rail.
+.param vstart={vtop*20/21}
+.ic v(vout)={vstart} v(cout_top)={vstart}
 
 .control
-save v(vout) i(vbat)
+set num_threads=1
+save v(vout) i(vbat) v(xana.vref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 * The loop needs about 2N cycles to find a code N from zero, so the codes for
 * 1 mA and 2 mA are first estimated open loop and then preloaded through the
@@ -33,6 +41,8 @@ if code_heavy > 255
   let code_heavy = 255
 end
 print i_half code_mid code_heavy
+meas tran vref_start avg v(xana.vref) from=0.6u to=0.8u
+alterparam vstart = $&vref_start
 set code_mid = "$&code_mid"
 set code_heavy = "$&code_heavy"
 
@@ -45,15 +55,21 @@ meas tran v_light avg v(vout) from=1.5u to=3u
 let error_light = abs(v_light - 0.9)
 set error_light = "$&error_light"
 
-* 1 mA from its estimated code
+* 1 mA from its estimated code. The code is 0 until the reset synchroniser lets
+* go at the fourth clock edge (0.35 us), and a load already at 1 mA would pull
+* VOUT 3.5 mV down before the loop starts. The loop took about 9 us to settle
+* from that, so the load ramps up across that edge instead.
 alterparam iload=1m
 alterparam testing=1
 alterparam preload = $code_mid
 alterparam tpreload=0.5u
+alterparam held=0
+alterparam tload=0.3u
 reset
-tran 10n 5u
+tran 10n 12u
 meas tran v_mid avg v(vout) from=2u to=5u
-meas tran ripple pp v(vout) from=2u to=5u
+meas tran ripple pp v(vout) from=2u to=12u
+wrdata load_mid.txt v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xana.vref)
 let error_mid = abs(v_mid - 0.9)
 set error_mid = "$&error_mid"
 let ripple_mv = ripple * 1000
@@ -62,6 +78,8 @@ set ripple_mv = "$&ripple_mv"
 * 2 mA from its estimated code
 alterparam iload=2m
 alterparam preload = $code_heavy
+alterparam held=1
+alterparam tload=100u
 reset
 tran 10n 5u
 meas tran v_heavy avg v(vout) from=2u to=5u

@@ -15,8 +15,13 @@ rtop top_src vtop 100
 xladder vtop vref vref_l vss ref_ladder
 
 * VOUT ramp on the output capacitor, held at vstart until thold
+* The fine pass first holds VOUT vpre lower until tpre. The first evaluation
+* after the operating point starts with the tail at about 0.77 V instead of near
+* 0 V, and at ff and 1.4 V it decided against 6 mV of input.
 .param vstart={vtop*20/21 - 12m} slope=5e3 thold=1n vref_start={vtop*20/21}
-vramp ramp 0 pwl(0 {vstart} {thold} {vstart} {thold + 20u} {vstart + 20u*slope})
+.param vpre=0 tpre=0.5n
+vramp ramp 0 pwl(0 {vstart - vpre} {tpre} {vstart - vpre} {tpre + 0.1n} {vstart} {thold} {vstart}
++ {thold + 20u} {vstart + 20u*slope})
 rramp ramp vout 1
 resr vout cout_top 0.02
 cout cout_top 0 100n
@@ -25,7 +30,7 @@ cout cout_top 0 100n
 xdut clk vref vout below vdd vss sa_comparator
 xload below vss vss vdd vdd below_x sky130_fd_sc_hd__buf_1
 
-.ic v(vref)={vref_start} v(vref_l)={vtop*13/14} v(vout)={vstart} v(cout_top)={vstart}
+.ic v(vref)={vref_start} v(vref_l)={vtop*13/14} v(vout)={vstart - vpre} v(cout_top)={vstart - vpre}
 + v(below)={vdd} v(xdut.outb)=0
 
 .control
@@ -48,7 +53,9 @@ meas tran v_tap find v(vref) at=t_before
 let v_fine = v_coarse - 0.8m
 alterparam vstart = $&v_fine
 alterparam slope = 400
-alterparam thold = 300n
+alterparam vpre = 12m
+alterparam tpre = 200n
+alterparam thold = 1u
 alterparam vref_start = $&v_tap
 reset
 stop when v(below) < 0.4
@@ -64,6 +71,12 @@ meas tran vref_mean avg v(vref) from=0 to=t_edge
 meas tran vtop_mean avg v(vtop) from=0 to=t_edge
 let kick_mv = (vref_mean - vtop_mean * 20 / 21) * 1000
 let decision_ns = (t_below - t_edge) * 1e9
+
+* A fine pass that trips before its ramp started past the trip point.
+if t_below < 1u
+  echo "offset: fine pass tripped before its ramp"
+  let offset_mv = 1000
+end
 print offset_mv kick_mv decision_ns
 rusage totalcputime
 .endc

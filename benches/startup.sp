@@ -10,6 +10,7 @@ iload vout 0 20u
 .ic v(vout)=0 v(cout_top)=0 v(xana.vref)={vtop*20/21} v(xana.vref_l)={vtop*13/14}
 
 .control
+set num_threads=1
 save v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 stop when v(vout) > 0.885
 tran 10n 41u

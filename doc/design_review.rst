@@ -30,7 +30,10 @@ without simulation.
      - serious
      - A configuration of kind analog for switch_array with its own row,
        under a second locked limits file, before the drawing starts.
-     - Not built yet (the array is not drawn). Listed as pending.
+     - The switch_array configuration in CI: zero DRC errors in KLayout
+       and Magic and an LVS match on the drawn array, array_dnl on its
+       extraction at the three corners, and the planted layout fault
+       caught by LVS.
    * - 50 ns of setup slack in the 1.28 V library does not prove the
        controller at 1.1 V, where cell delays grow 2.2 to 2.8 times.
      - serious
@@ -80,3 +83,53 @@ without simulation.
        it), and the controller's testbench for the 32-cycle clear. The same
        ramp in the logic bench around the model is not built yet and is
        listed as pending.
+   * - Second review, finding 9. A dummy unit drawn like a live one and
+       tied to vin is four series devices with floating inner nodes, which
+       neither signoff nor the kit's netgen setup drops, so the 69 dummies
+       and the spare would leave 276 devices that the schematic lacks.
+     - serious
+     - Dummies and the spare are drawn with every diffusion region
+       contacted and every terminal on vin, so each device is dropped.
+     - LVS of switch_array in CI (1,020 devices matched, the 276 of the
+       dummies and the spare dropped) and the layout fault
+       fault_layout_lvs, which LVS catches.
+   * - Second review, finding 10. With the array extracted and the second
+       stage's checks and faults added, CI would pass 150 CPU-minutes.
+     - serious
+     - The dnl bench leaves out the ladder and comparators, and a CPU table
+       with a line for the switch_array configuration. The fixed step limit
+       of the dnl bench stays at 1 ns, because ngspice's error control
+       alone left midscale codes up to 1.37 LSB off (note on the dnl
+       testbench).
+     - The CPU lines that .ci/run prints, in the README's CPU table.
+   * - Second review, finding 11. An 8.9 ns gate edge left 1.2 mV on the
+       gate at the sample instant, about 0.2 LSB at midscale.
+     - minor
+     - Edge allowance of 8 ns at slow_cold on the extracted lines. The
+       extracted lines gave 8.98 ns on gate4 and 8.27 ns on gate5, so
+       those groups got one driver copy more each (note on the gate edges
+       of the extracted array). The dnl bench prints gate_residue_mv.
+     - benches/array.sp on the extraction at slow_cold (slowest edge
+       7.78 ns), gate_residue_mv of every dnl run.
+   * - Second review, finding 12. The ripple figure was taken 2 to 5 us
+       after the preload, inside the settling of the start.
+     - minor
+     - The 1 mA run now lasts 12 us, the load ramps in after the reset
+       synchroniser lets go, and ripple is taken from 2 us to 12 us with
+       the code saved. The remaining distance from the ideal 0.6 mV is
+       explained in the note on ripple.
+     - The load bench (ripple stretch row) and the note on ripple.
+   * - Second review, finding 13. The dc figure came from a 3 us window a
+       few limit cycles long.
+     - minor
+     - One 30 us run at each corner outside CI (`make long-dc`).
+     - doc/crossings.md, section on the long dc runs.
+   * - Found while planting the dc fault. A vref tap one segment high read
+       only 8.6 mV in the dc bench, because the bench forced both taps to
+       their nominal values and the loop was still slewing the rail in the
+       window.
+     - serious
+     - The taps start at the ladder's own operating point and VOUT at the
+       vref that the first run reads (dc and load benches).
+     - fault_circuit_dc, which dc_error now catches (23.2 mV at tt), and
+       the note on the dc bench start.

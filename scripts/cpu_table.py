@@ -8,7 +8,7 @@ from pathlib import Path
 TIME_LINE = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.eE+-]+)\s*$")
 
 # Allotments of the plan's CPU table, in CPU minutes
-BUDGET = {"startup": 12, "step": 16, "dc": 20, "load": 14, "iq": 5, "offset": 3, "dnl": 30}
+BUDGET = {"startup": 12, "step": 20, "dc": 20, "load": 12, "iq": 5, "offset": 3, "dnl": 20}
 
 
 def run_seconds(log):
@@ -38,7 +38,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec_folder", help="the run's spec folder, such as build/signoff/lovdropreg/spec")
     parser.add_argument("benches", nargs="*", default=list(BUDGET))
+    parser.add_argument("--no-plan", action="store_true", help="leave the plan column empty, for a configuration whose plan line is not per bench")
     args = parser.parse_args()
+    budgets = {} if args.no_plan else BUDGET
     try:
         table = bench_minutes(args.spec_folder, args.benches)
     except (OSError, ValueError) as error:
@@ -48,7 +50,7 @@ def main():
     print("| Bench | Runs | CPU minutes | Plan |")
     print("|---|---|---|---|")
     for bench, (runs, minutes) in table.items():
-        budget = BUDGET.get(bench)
+        budget = budgets.get(bench)
         print(f"| {bench} | {runs} | {minutes:.1f} | {budget if budget is not None else ''} |")
     total = sum(minutes for _, minutes in table.values())
     print(f"| total | {sum(runs for runs, _ in table.values())} | {total:.1f} | |")

@@ -1,20 +1,6 @@
 * lovdropreg power switch array, 255 unit switches in binary groups
 .subckt switch_array gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 vin vout
 
-* Estimated wire loads. Each unit is taken as a 6 um by 5 um cell in a 16 by 17 array
-* about 100 um by 85 um. A gate line runs about 6 um of met1 per unit plus a 100 um
-* met2 trunk, at 0.1 fF/um, mostly over the n-well on vin. The vout rail is about 2000 um of met2 and met3 straps
-* over the array at 0.1 fF/um.
-Cwire_gate0 gate0 vin 10.6f
-Cwire_gate1 gate1 vin 11.2f
-Cwire_gate2 gate2 vin 12.4f
-Cwire_gate3 gate3 vin 14.8f
-Cwire_gate4 gate4 vin 19.6f
-Cwire_gate5 gate5 vin 29.2f
-Cwire_gate6 gate6 vin 48.4f
-Cwire_gate7 gate7 vin 86.8f
-Cwire_vout vout 0 200f
-
 * group 0, 1 unit
 xg0u0 gate0 vin vout switch_unit
 

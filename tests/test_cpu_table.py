@@ -35,6 +35,13 @@ def test_table_printed(tmp_path):
     assert "| iq | 1 | 4.0 | 5 |" in result.stdout
 
 
+def test_plan_left_out(tmp_path):
+    write_log(tmp_path / "dnl" / "tt", [90.0])
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "dnl", "--no-plan"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "| dnl | 1 | 1.5 |  |" in result.stdout
+
+
 def test_run_without_time_fails(tmp_path):
     (tmp_path / "dc" / "tt").mkdir(parents=True)
     (tmp_path / "dc" / "tt" / "run.log").write_text("Total elapsed time (seconds) = abc\n")

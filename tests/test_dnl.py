@@ -11,12 +11,31 @@ SCRIPT = ROOT / "scripts" / "dnl.py"
 CASES = ROOT / "tests" / "cases"
 LSB = 12e-6
 LEAKAGE = 5e-9
+SUPPLY = 1.1
 
 
-def write(folder, currents):
+def write(folder, currents, gates=None):
     """Two columns, as ngspice wrdata writes a vector with no scale."""
     text = "".join(f" {value:.8e}  {value:.8e}\n" for value in currents)
     (folder / "array_current.txt").write_text(text)
+    write_gates(folder, settled() if gates is None else gates)
+
+
+def settled():
+    """vin_ctrl and every gate exactly on its rail at each code."""
+    codes = np.arange(256)
+    on = (codes[:, None] >> np.arange(8)) & 1 == 1
+    gates = np.where(on, 0.0, SUPPLY)
+    return np.column_stack([np.full(256, SUPPLY), gates])
+
+
+def write_gates(folder, table):
+    """Code, vin_ctrl and gate0 to gate7, each beside the code as the scale, as wrdata writes them."""
+    lines = []
+    for code, row in enumerate(table):
+        values = [code] + list(row)
+        lines.append("".join(f" {code:.8e}  {value:.8e}" for value in values) + " \n")
+    (folder / "gate_sample.txt").write_text("".join(lines))
 
 
 def run(folder):
@@ -135,6 +154,7 @@ def test_unfilled_vector_fails(tmp_path):
 
 
 def test_missing_file(tmp_path):
+    write_gates(tmp_path, settled())
     code, figures = run(tmp_path)
     assert code != 0
     assert not figures
@@ -142,7 +162,89 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("case", ["dnl_short.txt", "dnl_garbled.txt", "dnl_empty.txt", "dnl_nan.txt"])
 def test_bad_file(tmp_path, case):
+    write_gates(tmp_path, settled())
     (tmp_path / "array_current.txt").write_text((CASES / case).read_text())
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_gates_on_their_rails(tmp_path):
+    write(tmp_path, from_steps(np.ones(255)))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["gate_residue_mv"] == 0
+
+
+def test_gate_residue_known_answer(tmp_path):
+    # gate7 2 mV above vss at code 128 (on), gate2 0.3 mV below vin_ctrl at code 9 (off)
+    table = settled()
+    table[128, 8] = 2e-3
+    table[9, 3] = SUPPLY - 0.3e-3
+    write(tmp_path, from_steps(np.ones(255)), table)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["gate_residue_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["gate_residue_code"] == 128
+    assert figures["gate_residue_gate"] == 7
+
+
+def test_gate_residue_follows_vin_ctrl(tmp_path):
+    # vin_ctrl sags 5 mV at code 0 and every off gate follows it, so nothing is off its rail
+    # but gate4, which stops 1.5 mV short of the sagging rail
+    table = settled()
+    table[0, :] = SUPPLY - 5e-3
+    table[0, 5] = SUPPLY - 6.5e-3
+    write(tmp_path, from_steps(np.ones(255)), table)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["gate_residue_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["gate_residue_code"] == 0
+    assert figures["gate_residue_gate"] == 4
+
+
+# Two residues, in volts, placed as (code, column) with column 1 + gate; the larger sets the figure.
+RESIDUES = [
+    (((64, 7, 1e-3), (200, 8, -0.4e-3)), 64, 6, 1.0),
+    (((64, 7, 0.4e-3), (200, 8, -1e-3)), 200, 7, 1.0),
+]
+
+
+@pytest.mark.parametrize("places, worst_code, worst_gate, worst_mv", RESIDUES)
+def test_gate_residue_worst_in_both_orders(tmp_path, places, worst_code, worst_gate, worst_mv):
+    table = settled()
+    for row, column, offset in places:
+        table[row, column] += offset
+    write(tmp_path, from_steps(np.ones(255)), table)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["gate_residue_mv"] == pytest.approx(worst_mv, abs=1e-3)
+    assert figures["gate_residue_code"] == worst_code
+    assert figures["gate_residue_gate"] == worst_gate
+
+
+def test_gates_on_the_wrong_rails_read_the_supply(tmp_path):
+    # every gate on the opposite rail reads the whole supply
+    table = settled()
+    table[:, 1:] = SUPPLY - table[:, 1:]
+    write(tmp_path, from_steps(np.ones(255)), table)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["gate_residue_mv"] == pytest.approx(1100, rel=1e-6)
+
+
+def test_missing_gate_file(tmp_path):
+    write(tmp_path, from_steps(np.ones(255)))
+    (tmp_path / "gate_sample.txt").unlink()
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+@pytest.mark.parametrize("case", ["dnl_gates_short.txt", "dnl_gates_garbled.txt", "dnl_gates_codes.txt"])
+def test_bad_gate_file(tmp_path, case):
+    write(tmp_path, from_steps(np.ones(255)))
+    (tmp_path / "gate_sample.txt").write_text((CASES / case).read_text())
     code, figures = run(tmp_path)
     assert code != 0
     assert not figures

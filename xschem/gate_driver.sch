@@ -29,5 +29,6 @@ at 0.1 fF/um. The gate line to the array is counted in switch_array.} 680 320 0 
 T {Standard-Vt devices: the supply is at least 1.1 V, so they switch fast enough
 and leak far less than lvt devices while idle.} 500 20 0 0 0.3 0.3 {}
 T {Pfet W 3 um and nfet W 1 um: one copy switches the 64 gates of 16 units
-within 10 ns at slow_cold, so a group gets one copy per 16 units. The pfet
-is three times wider to keep the two edges close.} 500 160 0 0 0.3 0.3 {}
+within 8 ns at slow_cold, so a group gets one copy per 16 units. The drawn
+gate lines add about 0.45 pF each, so groups 4 and 5 get one copy more.
+The pfet is three times wider to keep the two edges close.} 500 160 0 0 0.3 0.3 {}

@@ -27,18 +27,6 @@ C {devices/lab_pin.sym} 420 460 0 1 {name=l16 sig_type=std_logic lab=vin}
 C {devices/ipin.sym} 100 100 0 0 {name=p1 lab=gate}
 C {devices/iopin.sym} 100 140 0 0 {name=p2 lab=vin}
 C {devices/iopin.sym} 100 180 0 0 {name=p3 lab=vout}
-C {devices/capa.sym} 700 300 0 0 {name=Cwire_n1 m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 270 0 0 {name=l17 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 700 330 0 0 {name=l18 sig_type=std_logic lab=vin}
-C {devices/capa.sym} 800 300 0 0 {name=Cwire_n2 m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l19 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l20 sig_type=std_logic lab=vin}
-C {devices/capa.sym} 900 300 0 0 {name=Cwire_n3 m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l21 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l22 sig_type=std_logic lab=vin}
-T {Estimated wire load of each inner stack node: about 3 um of li1 and met1 strap between
-neighbouring devices at 0.1 fF/um, referred to vin. Gate and vout wiring is
-counted at the array level.} 680 360 0 0 0.3 0.3 {}
 T {Four devices in series at L 0.35 um: a stack of four leaks about 4 times
 less per unit of on-current than one device, which keeps 255 units under 10 uA
 off at fast_hot while still giving 3 mA on at slow_cold.} 500 40 0 0 0.3 0.3 {}

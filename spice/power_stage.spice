@@ -1,0 +1,44 @@
+* lovdropreg power stage: gate drivers, switch array, vin_ctrl decoupling
+
+.subckt power_stage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout
+
+* gate drivers, copies per group follow the group's gate load
+* Every gate line of the drawn array runs through all 16 rows, about 0.45 pF of wire
+* even for the small groups, so groups 4 and 5 carry one copy more than one per
+* 16 units to keep their edges within 8 ns at slow_cold.
+xdrv0 code0 gate0 vin_ctrl vss gate_driver
+xdrv1 code1 gate1 vin_ctrl vss gate_driver
+xdrv2 code2 gate2 vin_ctrl vss gate_driver
+xdrv3 code3 gate3 vin_ctrl vss gate_driver
+xdrv4a code4 gate4 vin_ctrl vss gate_driver
+xdrv4b code4 gate4 vin_ctrl vss gate_driver
+xdrv5a code5 gate5 vin_ctrl vss gate_driver
+xdrv5b code5 gate5 vin_ctrl vss gate_driver
+xdrv5c code5 gate5 vin_ctrl vss gate_driver
+xdrv6a code6 gate6 vin_ctrl vss gate_driver
+xdrv6b code6 gate6 vin_ctrl vss gate_driver
+xdrv6c code6 gate6 vin_ctrl vss gate_driver
+xdrv6d code6 gate6 vin_ctrl vss gate_driver
+xdrv7a code7 gate7 vin_ctrl vss gate_driver
+xdrv7b code7 gate7 vin_ctrl vss gate_driver
+xdrv7c code7 gate7 vin_ctrl vss gate_driver
+xdrv7d code7 gate7 vin_ctrl vss gate_driver
+xdrv7e code7 gate7 vin_ctrl vss gate_driver
+xdrv7f code7 gate7 vin_ctrl vss gate_driver
+xdrv7g code7 gate7 vin_ctrl vss gate_driver
+xdrv7h code7 gate7 vin_ctrl vss gate_driver
+
+* switch array
+xarray gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 vin vout switch_array
+
+* vin_ctrl decoupling
+* About 10 pF of thin-oxide gate holds vin_ctrl through the drivers' edges against the pin's 1 nH.
+xdecap vss vin_ctrl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=3 m=3
+
+* Damping branch, about 100 pF through 5 Ohm of poly. The supply's 1 nH and the 10 pF
+* alone would ring after every clock edge (a peak of 50 at 1.6 GHz), and this branch
+* brings the peak to 1.3.
+xdamp_res vin_ctrl damp sky130_fd_pr__res_generic_po w=10 l=1
+xdamp_cap vss damp vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=30 m=30
+
+.ends power_stage

@@ -1,44 +1,89 @@
 # DNL testbench accuracy and run time
 
-The dnl testbench runs the analog core with the controller in test mode and steps test_code through all 256 codes, one code per cycle of its own 40 MHz clock. The clock is high for 20 ns of each 25 ns cycle. Code k is registered at the rising edge at (k + 4) x 25 ns, and its current is the mean VOUT pin current from 13.5 ns to 19.5 ns after that edge. VOUT is held at 0.9 V by a source behind 10 mOhm with no output capacitor, so the pin current is the array current at every instant. scripts/dnl.py turns the 256 currents into dnl_max_lsb, monotonic, lsb_ua and leakage_ua.
+The dnl testbench runs the controller in test mode with the power stage alone: the ldo_ctrl_cosim wrapper with its input and output cells, and power_stage (the gate drivers, the switch array and the vin_ctrl decoupling of the analog core). The ladder and the comparators take no part in the array current, so they are left out, and the controller's below, under and over inputs are tied to vss through 10 kOhm. The board is the one of every other testbench: the battery through 0.2 Ohm and 1 nH, with vin and vin_ctrl joined on the board. VOUT is held at 0.9 V by a source behind 10 mOhm with no output capacitor, so the pin current is the array current at every instant.
 
-The first version of the testbench gave wrong currents in two ways, and the fixes are described below. Its run time still misses the plan, as the last section explains.
+test_code counts up by one every 25 ns on a 40 MHz clock. The clock is high for 2.5 ns, and every test_code bit changes on its falling edge. Code k is registered at the rising edge at (k + 4) x 25 ns, and its current is the mean pin current from 21 ns to 24 ns after that edge. The gates and vin_ctrl are sampled at 21 ns. scripts/dnl.py turns the 256 currents and the gate samples into these figures:
 
-## What failed
+| Figure | Meaning |
+|---|---|
+| dnl_max_lsb, dnl_worst_code | largest DNL over the 255 steps, and the code above that step |
+| monotonic | 1 when every step raises the current |
+| lsb_ua | (code 255 - code 0) / 255 |
+| leakage_ua | code 0 current, every unit off |
+| gate_residue_mv, gate_residue_code, gate_residue_gate | largest distance of gate0 to gate7 from its rail at the sample instant (vss when the group is on, vin_ctrl when it is off), with its code and group |
 
-All runs below are `signoff sim` runs of the dnl deck or of scratch variants of it at tt with VIN 1.1 V. The nominal runs (`--samples 0 --at vdd=1.1`) have no mismatch, so the units are identical and the true DNL is close to zero. Every variant in the table has the present clock and window, a 0.1 Ohm hold, no correction for the comparators and the first board model, with a bond wire of its own for each of vin and vin_ctrl and no damping branch. The reference is a run with reltol 1e-4 and the output capacitor in place.
+## Step limit and sample window
 
-| Variant (nominal) | Largest current error against the reference | dnl_max_lsb | ngspice time |
+After the step from 127 to 128, gate7 comes within 15 mV of vss in about 10 ns and then settles with a time constant of about 1.1 ns. It is 0.68 mV off at 13.5 ns and 3 uV off at 19.5 ns, and one millivolt on gate7 is about 0.2 LSB at tt and 1.1 V. The truncation error control never sees this tail, because a millivolt is far inside reltol (1e-3) of the gate's swing and the unit gate charges are below chgtol. Left to the error control alone, ngspice takes steps of 4 to 8 ns after each edge and reads the midscale codes more than 1 LSB off, so the deck limits the step to 1 ns. Even at 1 ns the step is close to the tail's time constant, and Gear integration rings from point to point about the rail by some 0.05 mV for the rest of the cycle.
+
+The first version of the testbench read each code from 13.5 ns to 19.5 ns after its edge, on that tail, where the reading depends on the step. Runs of codes 127 to 131 (nominal, tt, 1.1 V, schematic, 2026-12-23, plain ngspice on the deck that `signoff sim` writes, stopped after code 131, before the driver copies of groups 4 and 5 were added) gave these code 128 currents, and the settling figures above come from the 0.5 ns run:
+
+| Step limit | Device bypass | 13.5 ns to 19.5 ns | 21 ns to 24 ns |
 |---|---|---|---|
-| 5 ns maximum step, 100 nF on the pin, 0.1 Ohm hold | 0.124 LSB | 0.151 at code 80 | 191 s |
-| 5 ns, no capacitor | 0.102 LSB | 0.117 at code 80 | 213 s |
-| 5 ns, no capacitor, reltol 3e-4 | 0.099 LSB | 0.110 at code 241 | 414 s |
-| 2 ns, no capacitor | 0.042 LSB | 0.069 at code 32 | 194 s |
-| 1 ns, no capacitor | 0.017 LSB | 0.038 at code 129 | 249 s |
-| reference, reltol 1e-4, 5 ns | | 0.054 at code 129 | 444 s |
+| 2 ns | on | 2011.33 uA | 2000.90 uA |
+| 1 ns | on | 2001.80 uA | 2000.86 uA |
+| 1 ns | off | 2001.48 uA | 2000.64 uA |
+| 0.5 ns | off | 2000.06 uA | 2000.76 uA |
 
-The errors sat on codes where group 4 or a larger group turns on while the groups below it turn off (16, 48, 80, 112, 240 and so on). The 2 ns variant also read the leakage as -0.30 uA.
+The late window agrees within 0.3 uA (0.02 LSB) from 2 ns down to 0.5 ns, while the early one moves by 1.7 uA between 1 ns and 0.5 ns. The testbench therefore reads each code at the end of its cycle, and the clock falls early so that the test_code edges come before the window. Note that with bypass on and steps of 0.5 ns or less the readings scatter by up to 0.08 LSB from code to code, which runs without bypass do not show, so a finer reference must be run without bypass.
 
-The first 20-sample run with mismatch (clock high for 20 ns, 0.1 Ohm hold, window as now, no correction for the comparators) gave leakage_ua from -0.62 uA to -0.43 uA in every sample, against 0.07 uA at nominal. Its dnl_max_lsb ran from 0.029 to 0.203.
+gate_residue_mv at 1 ns steps is mostly the integrator's ringing, so it overstates the residue. The nominal run below gives 0.137 mV where the 0.5 ns reference without bypass gives 0.027 mV.
 
-## Cause
+## Accuracy
 
-The array current follows the gate voltage closely. One millivolt left on gate7 moves the current of its 128 units by about 3 uA, or 0.2 LSB. After a code change the gates settle onto the rails through the drivers, and the last millivolt holds a charge of a few femtocoulombs, far below what the truncation error control watches at chgtol 1e-13. With steps of up to 5 ns the integrator let gate4 sit about 1.4 mV below ground for several nanoseconds, which is where the window falls. A tighter reltol only helps slowly, because the charge in question is still tiny.
+All runs are `signoff sim CONFIG dnl --corner tt --samples 0 --at vdd=1.1` at tt with VIN 1.1 V on the schematic, 2026-12-23. The first version's run had the schematic array with its estimated wire loads (up to 87 fF on a gate line), and the others have it without them, as it now stands. The largest difference is that of any code's current over the LSB (15.59 uA).
 
-The negative leakage came from the comparators. Their tail switch discharges the tail node and the input pair's drains over the whole high phase, and in the mismatch samples this drew up to 20 uA from VOUT early in the cycle and still about 0.5 uA in the window. At nominal the discharge happened to end within 5 ns. A window in the low phase is worse, because the reset draws about 30 uA from VOUT and slows the last millivolt of gate settling.
+| Run | Largest difference | Code |
+|---|---|---|
+| this testbench against the same deck with a 0.5 ns step limit and no bypass | 0.024 LSB | 211 |
+| first version against that 0.5 ns reference | 0.040 LSB | 128 |
+| this testbench against the first version | 0.031 LSB | 128 |
+| this circuit with the first version's clock and window, against the first version | 0.012 LSB | 128 |
 
-## Fix
-
-The deck limits the step to 1 ns, which costs about 17% more time than 5 ns and brings the errors to 0.017 LSB. The output capacitor is left out, because its charging current after every code step falls inside the window. The comparators' share of the pin current, which is the same at every code, is removed. Each window mean has the window mean of the first code-0 cycle subtracted and the mean over that whole cycle added, since the comparators' charge over a whole cycle sums to zero. Code 0 then reads the DC leakage, and the code differences are unchanged. The spread of leakage_ua over the 20 samples (-0.032 uA to 0.115 uA, against 0.07 uA for the array alone at tt and 1.2 V) is mostly what is left of the comparators' charge, because the sum of 255 off units should vary by a few percent only. The figure is good to about 0.07 uA, and the leakage budget is checked on the array testbench instead.
-
-With the present board (one bond wire shared by vin and vin_ctrl, and the damping branch on vin_ctrl) the deck gives dnl_max_lsb 0.061 at nominal, at code 128, and the steps at 64 and 192 follow with 0.04 and 0.03 LSB. In the first cycle after the step from 127 to 128 gate7 still sits about 0.14 mV below ground in the window, so that code reads about 0.9 uA high and the next step loses the same amount. A run that held code 128 for four cycles read the settled current from the second cycle on, and a window ending at 22 ns was no better. The midscale figures of the mismatch samples carry this error too. A run without device bypass gave the same currents within 0.009 LSB.
-
-Note that the 5 ns low phase does not fully reset the comparators at 40 MHz (the precharge takes about 8 ns at tt and 1.1 V), so their decisions in this testbench mean nothing. They still load VOUT and the supplies as in operation.
+The last row is from a run made before the driver copies described under Extracted array were added, and it shows that leaving out the ladder and comparators does not move the currents. The remaining difference between the two versions is the first version's early window, which read code 128 about 0.6 uA high. This testbench gives dnl_max_lsb 0.031 (code 128), lsb_ua 15.590, leakage_ua 0.068 and gate_residue_mv 0.137 (code 211, gate7) at nominal. The first version gave dnl_max_lsb 0.061 (code 128) and leakage_ua 0.025, the latter after its correction for the comparators.
 
 ## Run time
 
-The plan allows 1.5 CPU-minutes per sample. In the 20-sample run at tt (`signoff sim signoff/lovdropreg.toml dnl --corner tt`) ngspice took 104 s to 145 s per sample, 124 s on average, and the whole command used 42 CPU-minutes against the 30 in the plan's table. The same run with the first board model took 151 s to 223 s per sample and 64 CPU-minutes.
+| Run (nominal, tt, 1.1 V) | ngspice time | Accepted points | Newton iterations |
+|---|---|---|---|
+| first version | 106 s | 12,296 | |
+| this testbench | 94 s | 11,673 | 51,579 |
+| earlier state of this testbench, clock high 20 ns, no step limit | 70 s | 8,540 | |
+| this testbench, 0.5 ns and no bypass | 196 s | 17,551 | 67,691 |
 
-Each code costs about 60 time points and each point about 13 ms with the first board model. The array's 1,020 transistors take about 84% of the time of a point (a 44-cycle run took 57 s with the array and 9 s without it). Device bypass saves only about a fifth of the run time, because the supply nodes never sit still to within microvolts. Of the 60 points per code, about 50 came from the three comparators' clock edges (they are there even while the code stays at 0), about 6 from the test_code inputs and about 13 from ringing of the separate 1 nH supply wires, which a diagnostic run with 1 nF on vin and vin_ctrl removed. With the shared bond wire and the damping branch of the present board the run time fell by about a third, and its point count was not recorded. A 50% clock, a sine clock and trapezoidal integration changed the count by less than a tenth. chgtol 1e-12 cut the points by a third but let the integrator step over whole clock edges when the clock source had no breakpoints, so it stays at 1e-13.
+The ngspice time is what `rusage totalcputime` prints, taken while other runs shared the machine, so decks with the same point count took from 82 s to 104 s. The time per point is about 8 ms, and the array's 1,020 transistors take about 85% of it. The gain is small because the 1 ns step limit, not the comparators, sets the point count: a code costs about 20 points of settling at 1 ns and about 20 more in the burst after its clock edge, and at 1 ns steps the comparators added only about 2 points per code. Runs of this circuit with the first version's window (same date and command) differed from the first version at code 128 by 0.31 LSB with a 1.5 ns limit (9,986 points) and by 0.64 LSB with 2 ns (9,256 points), so the limit cannot be relaxed. A 20 ns code period with 0.2 ns clock edges took as many points as 25 ns, because the sharper edges cost what the shorter period saved.
 
-The plan's table needs this line at about 42 CPU-minutes. What is left is mostly the comparators' clock edges, which the testbench cannot avoid, because one code per clock cycle is the test mode itself.
+## Mismatch samples
+
+The 20 samples at tt and 1.1 V (`signoff sim CONFIG dnl --corner tt --at vdd=1.1 -j 2`, schematic, 2026-12-23, with the driver copies) are all monotonic. The worst dnl_max_lsb is 0.235 (sample 19, code 128) against the 0.5 LSB limit, and the worst gate_residue_mv is 0.204 (sample 19). ngspice took 77 s to 101 s per sample and 88 s on average, two runs at a time on a shared machine, and the whole command used 29.3 CPU-minutes of user time.
+
+| Sample | dnl_max_lsb | Code | monotonic | lsb_ua | leakage_ua | gate_residue_mv | ngspice time | Points |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.0265 | 236 | 1 | 15.5836 | 0.06724 | 0.1320 | 86 s | 12,037 |
+| 2 | 0.0723 | 128 | 1 | 15.5902 | 0.06773 | 0.1215 | 79 s | 12,069 |
+| 3 | 0.0621 | 128 | 1 | 15.5801 | 0.06674 | 0.1777 | 98 s | 11,913 |
+| 4 | 0.0583 | 64 | 1 | 15.5890 | 0.06719 | 0.0929 | 93 s | 11,813 |
+| 5 | 0.1218 | 192 | 1 | 15.5853 | 0.06720 | 0.1982 | 81 s | 11,637 |
+| 6 | 0.0855 | 128 | 1 | 15.5864 | 0.06774 | 0.1437 | 79 s | 11,362 |
+| 7 | 0.1643 | 64 | 1 | 15.5874 | 0.06763 | 0.1661 | 90 s | 11,635 |
+| 8 | 0.0608 | 64 | 1 | 15.5809 | 0.06706 | 0.1570 | 77 s | 11,532 |
+| 9 | 0.1959 | 128 | 1 | 15.5831 | 0.06689 | 0.1869 | 84 s | 11,364 |
+| 10 | 0.0746 | 192 | 1 | 15.5949 | 0.06812 | 0.1738 | 86 s | 11,700 |
+| 11 | 0.1131 | 192 | 1 | 15.5878 | 0.06751 | 0.1527 | 101 s | 11,697 |
+| 12 | 0.0729 | 64 | 1 | 15.5855 | 0.06729 | 0.2005 | 99 s | 11,727 |
+| 13 | 0.1720 | 128 | 1 | 15.5810 | 0.06683 | 0.1398 | 96 s | 11,855 |
+| 14 | 0.0610 | 64 | 1 | 15.5951 | 0.06816 | 0.1188 | 101 s | 11,993 |
+| 15 | 0.0999 | 128 | 1 | 15.5905 | 0.06772 | 0.1860 | 88 s | 11,731 |
+| 16 | 0.0654 | 32 | 1 | 15.5914 | 0.06780 | 0.1157 | 86 s | 11,696 |
+| 17 | 0.0813 | 128 | 1 | 15.5845 | 0.06723 | 0.1979 | 91 s | 11,676 |
+| 18 | 0.0847 | 128 | 1 | 15.5930 | 0.06792 | 0.1851 | 82 s | 11,685 |
+| 19 | 0.2348 | 128 | 1 | 15.5849 | 0.06725 | 0.2043 | 81 s | 11,712 |
+| 20 | 0.0721 | 64 | 1 | 15.5815 | 0.06700 | 0.1786 | 82 s | 11,794 |
+
+## Extracted array
+
+The drawn array's gate lines made the edges of groups 4 and 5 too slow, and power_stage now gives each of them one more driver copy (see the note on gate edges on the extracted array). A nominal dnl run on the extracted array with those copies (`signoff sim` with switch_array's layout key set, slow_cold, 1.1 V, 2026-12-23) gave dnl_max_lsb 0.043 (code 129), lsb_ua 13.66 and gate_residue_mv 0.190 (code 192, gate7), in 146 s and 11,430 points. The extracted netlist still holds the 276 devices of the dummy ring, each with every terminal on vin, and ngspice evaluates them at every point.
+
+## Earlier findings that still hold
+
+The output capacitor stays out, because its charging current after every code step would fall inside the window. Gear integration stays, because trapezoidal integration rings point to point on the clock net. chgtol stays at 1e-13, because the shared bond wire rings by microamperes and the default would follow it in sub-nanosecond steps. Device bypass saves about a third of the time at 1 ns steps, and in the runs of codes 127 to 131 it moved no reading by more than 0.015 LSB.
