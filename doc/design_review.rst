@@ -101,7 +101,10 @@ without simulation.
        of the dnl bench stays at 1 ns, because ngspice's error control
        alone left midscale codes up to 1.37 LSB off (note on the dnl
        testbench).
-     - The CPU lines that .ci/run prints, in the README's CPU table.
+     - The CPU lines that .ci/run prints, in the README's CPU table. Not
+       met: the CI run of commit 142ae14 took 31.9 minutes and 190.1
+       CPU-minutes, with the dnl bench at 79.8 against 20 (note on CI
+       time).
    * - Second review, finding 11. An 8.9 ns gate edge left 1.2 mV on the
        gate at the sample instant, about 0.2 LSB at midscale.
      - minor

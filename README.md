@@ -4,7 +4,7 @@ lovdropreg is a digital low-dropout regulator for SKY130. It gives the always-on
 
 The controller uses fast current tracking, as in "A 250 mV supply voltage digital low-dropout regulator using a fast current tracking scheme" (ETRI Journal, section II-1). At each crossing of VOUT and VREF the 8-bit code becomes the mean of the codes at the last two crossings, so the supply current lands on the load current instead of ringing around it. Below VREF_L the code climbs by eight per cycle, above VREF_H it drops to zero, and between crossings it moves by one.
 
-This release is the whole regulator as first-cut transistors with the controller in the loop. It regulates at tt and at both corner extremes. The drawn switch array, the real-number model, the logic bench, the controller flow, the planted faults and the datasheet come next.
+This release is the whole regulator as first-cut transistors with the controller in the loop, and with the switch array drawn. Every loop bench simulates the array's extraction, and the array has a sign-off configuration of its own (DRC, LVS, extraction and its DNL at three corners). The real-number model, the logic bench, the controller flow, the model and logic faults and the datasheet come next.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ This release is the whole regulator as first-cut transistors with the controller
              │             └──────────┼─────────┘
              └──────────────► ldo_ctrl (sky130_fd_sc_hd on vin_ctrl) ◄─ rst_n, test_en, test_code[7:0]
                                       │ code[7:0]                    ─► test_cmp
-                              gate_driver copies per binary group
+                              gate_driver copies per binary group (power_stage)
                                       │ gate[7:0]
  vin ──────────────────► switch_array: 255 units in groups of 1, 2, 4 ... 128 ──► vout ──┬── 100 nF, 20 mOhm
                                                                                          └── load 20 uA to 2 mA
@@ -31,36 +31,53 @@ This release is the whole regulator as first-cut transistors with the controller
 | sa_comparator | xschem/sa_comparator.sch | StrongARM with nfet_01v8_lvt inputs and a NAND SR latch |
 | gate_driver | xschem/gate_driver.sch | inverter on vin_ctrl, copies in parallel on the larger groups |
 | switch_unit | xschem/switch_unit.sch | four pfet_01v8_lvt in series, W 3.3 um, L 0.35 um |
-| switch_array | spice/switch_array.spice | 255 unit instances in groups of 1 to 128 |
-| ldo_analog | spice/ldo_analog.spice | ladder, comparators, drivers, array, damped vin_ctrl decoupling |
+| switch_array | spice/switch_array.spice, layout/switch_array.tcl | 255 unit instances in groups of 1 to 128, drawn with a spare and a ring of dummies |
+| power_stage | spice/power_stage.spice | gate drivers, array, damped vin_ctrl decoupling |
+| ldo_analog | spice/ldo_analog.spice | ladder, comparators, power_stage |
 | ldo_ctrl | rtl/ldo_ctrl.sv | controller with its test mode |
 | ldo_top | spice/ldo_top.spice | ldo_analog and the synthesised ldo_ctrl as transistors |
 
 ## Results
 
-Every figure below comes from the CI run of commit 5cccf78 on 2026-12-23 (`.ci/run` on a clean clone, `signoff run signoff/lovdropreg.toml`), which ended with SIGNOFF OPEN. All transistor figures are from the schematics with estimated wire loads. Nothing is drawn or extracted yet, so the array rows, which the specification states on the extracted layout, stand on the schematic for now. "Worst" is the worst corner or sample.
+Every figure below comes from the CI run of commit 142ae14 on 2026-12-23 (`.ci/run` on a clean clone), which ended with SIGNOFF OPEN for both configurations. Every transistor row of the regulator simulates the extracted switch array (capacitance only) with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
 
-| Row | Worst figure | Limit | Where | Status |
-|---|---|---|---|---|
-| regulation_typical | 1.22 mV | at most 15 mV | tt | met |
-| regulation | 1.58 mV | at most 15 mV | fast_hot (tt 1.22, slow_cold 1.22) | met |
-| dc_error | 0.99 mV | at most 15 mV | tt (slow_cold 0.59, fast_hot 0.53) | met |
-| dc_error_mismatch | 3.44 mV | at most 15 mV | tt, sample 10 of 10 | met |
-| comparator_offset | 2.20 mV sigma | at most 3 mV | tt, 1.1 V, 30 samples | met |
-| undershoot | 37.2 mV | at most 60 mV | slow_cold (fast_hot 25.3) | met |
-| settling | 10.5 us | within 30 us | slow_cold (fast_hot 2.9) | met |
-| startup | 18.1 us | within 40 us | slow_cold (fast_hot 6.7) | met |
-| array_dnl | 0.209 LSB | at most 0.5 LSB | tt, 1.1 V, sample 8 of 20 | met on the schematic |
-| array_monotonic | 1 | 1 | tt, 1.1 V, all 20 samples | met on the schematic |
-| quiescent | 8.68 uA | at most 30 uA | tt | met |
-| falling_load_rise (project row) | 0.10 mV | at most 15 mV | controller RTL | met |
-| ripple (stretch) | 3.44 mV | at most 2 mV | slow_cold (tt 2.58) | missed |
-| efficiency (stretch) | 99.50 % | at least 99 % | fast_hot | met |
-| model_undershoot, model_agreement | | | | pending, the model is not built |
-| logic_bench, logic_reset | | | | pending, the logic bench is not built |
-| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_routed | | | | pending, the flow is not built |
+| Row | Worst figure | Limit | Where | From | Status |
+|---|---|---|---|---|---|
+| regulation_typical | 1.04 mV | at most 15 mV | tt | extracted array | met |
+| regulation | 1.89 mV | at most 15 mV | fast_hot (tt 1.04) | extracted array | met |
+| dc_error | 0.72 mV | at most 15 mV | tt (slow_cold 0.46, fast_hot 0.46) | extracted array | met |
+| dc_error_mismatch | 3.70 mV | at most 15 mV | tt, sample 10 of 10 | extracted array | met |
+| comparator_offset | 2.20 mV sigma | at most 3 mV | tt, 1.1 V, 30 samples | schematic | met |
+| undershoot | 37.3 mV | at most 60 mV | slow_cold (fast_hot 24.9) | extracted array | met |
+| settling | 5.5 us | within 30 us | slow_cold (fast_hot 2.9) | extracted array | met |
+| startup | 17.5 us | within 40 us | slow_cold (fast_hot 6.4) | extracted array | met |
+| array_dnl | 0.143 LSB | at most 0.5 LSB | tt, 1.1 V, sample 10 of 20 | extracted array | met |
+| array_monotonic | 1 | 1 | tt, 1.1 V, all 20 samples | extracted array | met |
+| quiescent | 8.86 uA | at most 30 uA | tt | extracted array, controller as transistors | met |
+| falling_load_rise (project row) | 0.10 mV | at most 15 mV | | controller RTL | met |
+| ripple (stretch) | 1.996 mV | at most 2 mV | fast_hot (tt 0.95, slow_cold 0.76) | extracted array | met |
+| efficiency (stretch) | 99.46 % | at least 99 % | fast_hot | extracted array | met |
+| model_undershoot, model_agreement | | | | | pending, the model is not built |
+| logic_bench, logic_reset | | | | | pending, the logic bench is not built |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_routed | | | | | pending, the flow is not built |
 
-The other open parts are listed in signoff/pending: the drawing of switch_array and the four planted faults.
+The switch_array configuration judges the drawn array alone in the same CI run:
+
+| Check | Result |
+|---|---|
+| DRC | no errors in KLayout and in Magic |
+| LVS | match, 1,020 devices, the 276 devices of the dummies and the spare dropped |
+| area | 9,006 um2 (95.2 um by 94.6 um, the array with its ring 90 um by 90 um) |
+| array_dnl at VIN 1.1 V | 0.032 LSB at tt, 0.068 at slow_cold, 0.019 at fast_hot, on the extraction (at most 0.5) |
+| fault_layout_lvs | caught by LVS |
+
+array_dnl of this configuration stays in signoff/pending with its figures. signoff fails the row while a cell of its bench has no layout, and the gate drivers, which the dnl bench drives the array through, are not drawn yet. In the regulator's configuration the planted fault fault_circuit_dc (vref one ladder segment high) is caught by dc_error. The other open parts are listed in signoff/pending.
+
+## Layout
+
+layout/switch_array.tcl draws the unit and a dummy once and places 18 by 18 of them: 255 units and a spare in a 16 by 16 grid inside a ring of dummies. Every group of two or more units is point-symmetric about the centre (group 7 on one colour of a checkerboard, group 6 on half of the other, and so on), eight gate lines run along the rows, and the vin and vout straps reach their ports on opposite edges. The note on the layout gives the map and the wiring. The picture is made by `make layout-plot` from the GDS of `make layout`.
+
+![switch_array layout](doc/plots/switch_array_layout.png)
 
 ## How it works
 
@@ -103,26 +120,29 @@ The start-up and step runs below show the tracking at work. In the step, the cod
 
 | Item | Plan | Built | Reason |
 |---|---|---|---|
-| gate_driver | one inverter scaled with nf per group | one inverter cell, repeated 1, 1, 1, 1, 1, 2, 4 and 8 times on groups 0 to 7 | one copy per 16 units keeps every group edge under 7.5 ns at slow_cold |
+| gate_driver | one inverter scaled with nf per group | one inverter cell, repeated 1, 1, 1, 1, 2, 3, 4 and 8 times on groups 0 to 7 | every drawn gate line crosses all 16 rows, so groups 4 and 5 need a copy more than one per 16 units to keep their edges within 8 ns at slow_cold on the extraction (note on the gate edges of the extracted array) |
 | vin_ctrl decoupling | on-chip decoupling | 10 pF of MOS gate, and 100 pF through 5 Ohm as a damping branch | without the branch the supply's 1 nH rings after every clock edge and a loop run takes three times as long |
 | sa_comparator input pair | about 12 um2 per device | 16 um2 (W 16 um, L 1 um) | 12 um2 leaves too little of the 2.5 mV offset target for the latch, and the supply current is 2.16 uA against 2 uA |
-| dc and load benches | settle for at most 6 us | the code for each load is estimated open loop and preloaded through the test mode | from a cleared register the loop needs about 2N cycles to find code N |
+| dc and load benches | settle for at most 6 us | the code for each load is estimated open loop and preloaded through the test mode, and VOUT starts at the vref that the open-loop run reads | from a cleared register the loop needs about 2N cycles to find code N, and a rail started at the nominal vref hid a ladder fault (note on the dc bench start) |
+| load bench | settle for at most 6 us | the 1 mA part runs 12 us and ripple is taken from 2 us to 12 us | the ripple must come from at least 10 us of the settled limit cycle (note on ripple) |
+| dnl bench | error control with a breakpoint at each code edge | steps limited to 1 ns, each code read 21 ns to 24 ns after its edge | error control alone read midscale codes up to 1.37 LSB off, and error control with 1 ns breakpoints for 24 ns after each edge of group 4 and above still read 0.04 LSB more than the 1 ns limit and saved only 6% of the run time (note on the dnl testbench) |
+| switch_array gate lines | one line per group in every row | a row carries the line of a group only up to its last unit of that group | full-width lines gave 4,029 fF of wiring and slow edges (note on the layout) |
 
 ## Design benches
 
-These decks are run by hand with `signoff sim` from a scratch configuration that adds them as benches. They are not part of CI. The figures are from their runs of 2026-12-23 on the present cells, at the corner named beside each.
+These decks are not part of CI. benches/crossings.toml runs them, with the dc and step benches, at five crossings of the corners (`make crossings`), and doc/crossings.md holds every figure with its run. `make long-dc` runs the dc bench for 30 us at the three corners to check its window. The figures below are from the runs of 2026-12-23 named in doc/crossings.md, at the corner named beside each.
 
 | Deck | What it checks | Last figures |
 |---|---|---|
-| benches/comparator_delay.sp | decision time at 1 mV overdrive and with one input at 0 V, comparator supply | 7.9 ns and 5.3 ns at slow_cold, 2.16 uA at tt |
-| benches/array.sp | full scale, leakage with every unit off, group edges | 3.34 mA at slow_cold, 5.9 uA at fast_hot, 7.4 ns at slow_cold |
+| benches/comparator_delay.sp | decision time at 1 mV overdrive and with one input at 0 V, comparator supply | 7.9 ns and 5.3 ns at slow_cold, 2.16 uA at tt (schematic) |
+| benches/array.sp | full scale, leakage with every unit off, group edges | 3.48 mA at slow_cold, 5.9 uA at fast_hot, 7.78 ns at slow_cold (extracted array) |
 | benches/cosim_smoke.sp | the d_cosim controller against its case table | every expected code printed |
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends with SIGNOFF OPEN, because the rows in signoff/pending are not met or not built yet.
+The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends with SIGNOFF OPEN for both configurations (the last lines of the CI run of commit 142ae14), because the rows in signoff/pending are not met or not built yet.
 
-Besides signoff, the build uses ngspice 45 with d_cosim, Verilator, xschem, Yosys, OpenSTA, Icarus Verilog, GNU make, Python 3 with the packages in requirements.txt, and the sky130A PDK under $PDK_ROOT.
+Besides signoff, the build uses ngspice 45 with d_cosim, Verilator, xschem, Magic (the layout script), KLayout (the layout plot), Yosys, OpenSTA, Icarus Verilog, GNU make, Python 3 with the pinned packages in requirements.txt, and the sky130A PDK under $PDK_ROOT.
 
 ## Commands
 
@@ -132,8 +152,12 @@ Each of these does its own set-up on a fresh machine (Python packages, netlists,
 |---|---|
 | `make main` | start-up and the 2 mA step at tt, with plots of VOUT and the code in doc/plots |
 | `make test` | controller testbenches in Icarus (RTL and gate netlist) and the script tests |
+| `make layout` | the switch array's GDS in build/layout, from layout/switch_array.tcl |
+| `make layout-plot` | doc/plots/switch_array_layout.png from that GDS |
+| `make crossings` | the block, dc and step benches at the five corner crossings, outside CI |
+| `make long-dc` | 30 us dc runs at the three corners, outside CI |
 
-CI (.ci/run) runs `make test` and then `signoff run signoff/lovdropreg.toml` on every corner and sample, and prints signoff/pending.
+CI (.ci/run) runs `make test`, then `signoff run signoff/switch_array.toml` and `signoff run signoff/lovdropreg.toml` on every corner and sample, and prints the CPU table, its wall and CPU time and signoff/pending.
 
 ## CPU time
 
@@ -141,26 +165,28 @@ The CPU time of each bench in the same CI run, from the elapsed time that ngspic
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| startup | 3 | 9.2 | 12 |
-| step | 3 | 17.5 | 16 |
-| dc | 13 | 17.1 | 20 |
-| load | 3 | 9.1 | 14 |
-| iq | 1 | 4.1 | 5 |
-| offset | 30 | 1.9 | 3 |
-| dnl | 20 | 45.0 | 30 |
-| benches in all | 73 | 103.9 | 100 |
+| startup | 3 | 14.8 | 12 |
+| step | 3 | 19.6 | 20 |
+| dc | 13 | 27.8 | 20 |
+| load | 3 | 23.3 | 12 |
+| iq | 1 | 5.7 | 5 |
+| offset | 30 | 2.2 | 3 |
+| dnl | 20 | 79.8 | 20 |
+| benches of the regulator | 73 | 173.3 | 92 |
+| dnl of the switch_array configuration | 3 | 10.4 | 8 for the whole configuration |
 
-The build took 0.2 CPU-minutes and the tests 0.4. The whole sign-off took 96 CPU-minutes of user time (bash's time of the signoff command and its children), which is less than the benches' sum. ngspice's figure is elapsed time, so it counts any time a run waited for a core. The dnl line is over its allotment by half, and the step line by a tenth. The plan gives the parts still to come (model, logic, flow and faults) 43 CPU-minutes, which would bring the whole of CI to about 140 CPU-minutes, inside the plan's ceiling of 150.
+.ci/run printed "CI time: 31.9 minutes of wall time on 8 cores, 190.1 CPU-minutes (user and system of every step)": build 0.2, tests 0.6, the switch_array configuration 10.8 and the regulator's configuration with its fault 178.5 CPU-minutes. CI therefore misses both of its own limits, 30 minutes and 150 CPU-minutes. The dnl bench is the main cause, at four times its line. The extracted array costs about 40% more per time point than its schematic, and the 1 ns step limit that the dnl bench needs sets its point count (note on the dnl testbench). The machine's speed also moved by a third during the day (the same nominal dnl run took 156 s and 213 s), so these figures carry that much uncertainty. This is open work for the next stage.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells |
-| spice/ | switch_array, ldo_analog, ldo_top, the d_cosim wrapper of ldo_ctrl |
+| spice/ | switch_array, power_stage, ldo_analog, ldo_top, the d_cosim wrapper of ldo_ctrl |
+| layout/ | the Magic script of switch_array and the script of its plot |
 | rtl/ | ldo_ctrl and its cosimulation wrapper |
-| benches/ | ngspice decks of the benches, board and pin models |
+| benches/ | ngspice decks of the benches, board and pin models, the crossings configuration |
 | scripts/ | synthesis, netlist conversion, DNL and plot scripts |
-| tests/ | controller testbenches, script tests and their cases |
+| tests/ | controller testbenches, script tests and their cases, planted faults |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
-| doc/ | design review, design notes, plots |
+| doc/ | design review, design notes, crossings, plots |

@@ -53,6 +53,21 @@ The last row is from a run made before the driver copies described under Extract
 
 The ngspice time is what `rusage totalcputime` prints, taken while other runs shared the machine, so decks with the same point count took from 82 s to 104 s. The time per point is about 8 ms, and the array's 1,020 transistors take about 85% of it. The gain is small because the 1 ns step limit, not the comparators, sets the point count: a code costs about 20 points of settling at 1 ns and about 20 more in the burst after its clock edge, and at 1 ns steps the comparators added only about 2 points per code. Runs of this circuit with the first version's window (same date and command) differed from the first version at code 128 by 0.31 LSB with a 1.5 ns limit (9,986 points) and by 0.64 LSB with 2 ns (9,256 points), so the limit cannot be relaxed. A 20 ns code period with 0.2 ns clock edges took as many points as 25 ns, because the sharper edges cost what the shorter period saved.
 
+On the extracted array the runs cost more, and the machine's speed moved during the day. The nominal run at tt on the extraction took 156 s at 15:10, three runs at a time, and 213 s alone at 15:55 (11,624 points both times). In the whole sign-off run of the same tree at 15:12 the 20 mismatch samples took 207 s to 360 s each, 96.6 CPU-minutes in all against the plan's 20 (`signoff run signoff/lovdropreg.toml`, 2026-12-23).
+
+Three more ways of cutting points were tried on that nominal run, each from a scratch copy of the deck, two to four runs at a time:
+
+| Variant | Points | ngspice time | dnl_max_lsb | gate_residue_mv |
+|---|---|---|---|---|
+| this testbench | 11,624 | 213 s alone, 283 s with three others | 0.030 (code 193) | 0.100 |
+| no step limit, chgtol 1e-15 | 18,524 | 444 s | 0.057 (code 64) | 0.212 |
+| no step limit, breakpoints every 1 ns for 12 ns after every clock edge | 19,123 | 372 s | 0.295 (code 128) | 0.908 |
+| no step limit, breakpoints every 1 ns for 20 ns after each edge of group 4 and above | 8,933 | 218 s | 0.074 (code 129) | 0.428 |
+| the same for 24 ns | 9,187 | 201 s | 0.039 (code 209) | 0.379 |
+| the same for 24 ns after each edge of group 3 and above | 10,703 | 200 s | 0.085 (code 129) | 0.403 |
+
+With fewer points the error control takes more Newton iterations and rejects more steps, so the time falls far less than the point count, and every variant reads the large groups less accurately. The 1 ns limit stays.
+
 ## Mismatch samples
 
 The 20 samples at tt and 1.1 V (`signoff sim CONFIG dnl --corner tt --at vdd=1.1 -j 2`, schematic, 2026-12-23, with the driver copies) are all monotonic. The worst dnl_max_lsb is 0.235 (sample 19, code 128) against the 0.5 LSB limit, and the worst gate_residue_mv is 0.204 (sample 19). ngspice took 77 s to 101 s per sample and 88 s on average, two runs at a time on a shared machine, and the whole command used 29.3 CPU-minutes of user time.
