@@ -7,7 +7,7 @@ LEAVES := ref_ladder sa_comparator gate_driver switch_unit
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists clean test setup main
-all: netlists cosim synth layout
+all: netlists cosim synth layout extract stimulus
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,19 @@ layout:
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/switch_array.tcl \
 		< /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@test -s $(BUILD)/layout/switch_array.gds || { tail $(BUILD)/layout/magic.log; exit 1; }
+
+# Simulation netlist of the array: Magic's flat extraction (layout/extraction.toml), less shorted
+# dummies and couplings under 0.1 fF (design note on the lean extraction)
+.PHONY: extract
+extract: layout netlists
+	signoff extract layout/extraction.toml switch_array
+	python3 scripts/lean_extraction.py $(BUILD)/extracted/switch_array.spice $(BUILD)/extracted/switch_array.lean.spice
+
+# Clock and test code of the dnl bench
+.PHONY: stimulus
+stimulus: $(BUILD)/stimulus/dnl_stimulus.inc
+$(BUILD)/stimulus/dnl_stimulus.inc: scripts/dnl_stimulus.py
+	python3 $< $@
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py $(BUILD)/layout/switch_array.gds doc/plots/switch_array_layout.png

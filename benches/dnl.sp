@@ -9,9 +9,12 @@
 .include ../spice/power_stage.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
-* one code per clock cycle
-.param tcode=25n
-.param thigh=2.5n
+* Clock and test code from make stimulus: 40 MHz for a code that turns on a group
+* of 8 units or more, 67 MHz for the rest. test_code changes on a falling edge,
+* 2.5 ns after a rising one, so every edge of a cycle falls in one burst of short
+* steps ahead of the code's settling. Code k is held from the (k + 4)th rising edge.
+.include ../build/stimulus/dnl_stimulus.inc
+.csparam vhalf={vdd/2}
 
 * battery through 0.2 Ohm and 1 nH to the board, where vin and vin_ctrl are joined
 vbat bat 0 {vdd}
@@ -20,10 +23,7 @@ lbat bat_l vin 1n
 vctrl_join vin vin_ctrl 0
 vss vss 0 0
 
-* 40 MHz clock through a kit clock buffer, rising edges on multiples of tcode
-* The clock falls, and test_code changes, 2.5 ns after each rising edge, so every
-* edge of a cycle falls in one burst of short steps ahead of the code's settling.
-vclk clk_src 0 pulse(0 {vdd} {tcode-0.5n} 1n 1n {thigh-1n} {tcode})
+* clock through a kit clock buffer
 xclkbuf clk_src vss vss vin_ctrl vin_ctrl clk sky130_fd_sc_hd__clkbuf_4
 
 * output pin held at 0.9 V by a remote-sensed source, in place of the capacitor
@@ -44,17 +44,6 @@ rbelow below vss 10k
 runder under vss 10k
 rover over vss 10k
 
-* test code: a binary count, each bit changing on a falling clock edge
-* The synchroniser lets the code follow test_code from the third rising edge,
-* so code k is held from the rising edge at (k + 4) tcode.
-vtc0 tc0_src 0 pulse(0 {vdd} {4*tcode+thigh-0.5n} 1n 1n {1*tcode-1n} {2*tcode})
-vtc1 tc1_src 0 pulse(0 {vdd} {5*tcode+thigh-0.5n} 1n 1n {2*tcode-1n} {4*tcode})
-vtc2 tc2_src 0 pulse(0 {vdd} {7*tcode+thigh-0.5n} 1n 1n {4*tcode-1n} {8*tcode})
-vtc3 tc3_src 0 pulse(0 {vdd} {11*tcode+thigh-0.5n} 1n 1n {8*tcode-1n} {16*tcode})
-vtc4 tc4_src 0 pulse(0 {vdd} {19*tcode+thigh-0.5n} 1n 1n {16*tcode-1n} {32*tcode})
-vtc5 tc5_src 0 pulse(0 {vdd} {35*tcode+thigh-0.5n} 1n 1n {32*tcode-1n} {64*tcode})
-vtc6 tc6_src 0 pulse(0 {vdd} {67*tcode+thigh-0.5n} 1n 1n {64*tcode-1n} {128*tcode})
-vtc7 tc7_src 0 pulse(0 {vdd} {131*tcode+thigh-0.5n} 1n 1n {128*tcode-1n} {256*tcode})
 rtc0 tc0_src tc0 1k
 rtc1 tc1_src tc1 1k
 rtc2 tc2_src tc2 1k
@@ -71,18 +60,27 @@ xstage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout pow
 
 .control
 set num_threads=1
-save i(vpin) v(vin_ctrl) v(xstage.gate0) v(xstage.gate1) v(xstage.gate2) v(xstage.gate3)
+save i(vpin) v(clk_src) v(vin_ctrl) v(xstage.gate0) v(xstage.gate1) v(xstage.gate2) v(xstage.gate3)
 + v(xstage.gate4) v(xstage.gate5) v(xstage.gate6) v(xstage.gate7)
 
 * Steps of at most 1 ns. The truncation error control cannot see the last millivolt
 * of a gate's settling, which is far inside reltol of its swing, and with 1.5 ns steps
 * code 128 already read 0.3 LSB off.
-tran 0.5n 6.5u 0 1n
+tran 0.5n $&tstop 0 1n
 
-* Each code's current is its mean from 21 ns to 24 ns after its own rising edge.
-* Earlier windows sit on the last millivolt of gate7's settling after a midscale
-* step, where the reading depends on the step size.
+* Each code's current is its mean over the last 4 ns to 1 ns ahead of the next
+* rising edge. In a 25 ns cycle an earlier window sits on the last millivolt of
+* gate7's settling after a midscale step, where the reading depends on the step size.
+set tranplot = $curplot
 let charge = integ(i(vpin))
+let next_edge = vector(256)
+let code = 0
+while code < 256
+  let edge = code + 5
+  meas tran t_edge when v(clk_src)=$&vhalf rise=$&edge
+  let next_edge[code] = t_edge
+  let code = code + 1
+end
 linearize charge v(vin_ctrl) v(xstage.gate0) v(xstage.gate1) v(xstage.gate2) v(xstage.gate3)
 + v(xstage.gate4) v(xstage.gate5) v(xstage.gate6) v(xstage.gate7)
 set sweep = $curplot
@@ -98,8 +96,8 @@ let g6 = vector(256)
 let g7 = vector(256)
 let code = 0
 while code < 256
-  let start = (code + 4) * 50 + 42
-  let stop = (code + 4) * 50 + 48
+  let stop = floor({$tranplot}.next_edge[code] / 0.5n + 0.5) - 2
+  let start = stop - 6
   let currents[code] = (charge[stop] - charge[start]) / 3n
   let supply[code] = v(vin_ctrl)[start]
   let g0[code] = v(xstage.gate0)[start]

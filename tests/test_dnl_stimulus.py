@@ -1,0 +1,90 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "dnl_stimulus.py"
+VDD = 1.1
+
+
+@pytest.fixture(scope="module")
+def sources(tmp_path_factory):
+    """Each PWL source of the written include as arrays of time and level."""
+    output = tmp_path_factory.mktemp("stimulus") / "dnl_stimulus.inc"
+    subprocess.run([sys.executable, str(SCRIPT), str(output)], check=True)
+    text = output.read_text()
+    result = {}
+    for name, body in re.findall(r"^(v\w+) \S+ 0 pwl\(\n(.*?)\n\+ \)", text, re.M | re.S):
+        times, levels = [], []
+        for line in body.splitlines():
+            time, level = line[1:].split()
+            times.append(float(time.rstrip("n")) * 1e-9)
+            levels.append(VDD if level == "{vdd}" else float(level))
+        result[name] = (np.array(times), np.array(levels))
+    stop = float(re.search(r"^\.param tstop=([\d.]+)n$", text, re.M).group(1)) * 1e-9
+    return result, stop
+
+
+def level(source, time):
+    return np.interp(time, *source)
+
+
+def rising_edges(clock):
+    times, levels = clock
+    return times[1:][(levels[:-1] == 0) & (levels[1:] > 0)] - 0.5e-9
+
+
+def test_every_source_is_written(sources):
+    names, _ = sources
+    assert sorted(names) == ["vclk"] + [f"vtc{bit}" for bit in range(8)]
+
+
+def test_times_increase(sources):
+    names, _ = sources
+    for times, _ in names.values():
+        assert np.all(np.diff(times) > 0)
+
+
+def test_cycle_lengths(sources):
+    names, stop = sources
+    edges = rising_edges(names["vclk"])
+    assert len(edges) == 260
+    assert edges[0] == pytest.approx(25e-9)
+    periods = np.diff(edges)
+    # code k is held from edges[k + 3] to edges[k + 4]
+    assert periods[3] == pytest.approx(25e-9)        # code 0
+    assert periods[3 + 1] == pytest.approx(15e-9)  # code 1 turns on group 0
+    assert periods[3 + 4] == pytest.approx(15e-9)  # code 4 turns on group 2
+    assert periods[3 + 8] == pytest.approx(25e-9)    # code 8 turns on group 3
+    assert periods[3 + 128] == pytest.approx(25e-9)  # code 128 turns on group 7
+    assert periods[3 + 129] == pytest.approx(15e-9)
+    assert np.sum(periods[3:] > 20e-9) == 32
+    assert stop == pytest.approx(edges[-1] + 1e-9)
+    assert stop == pytest.approx(4.261e-6)
+
+
+def test_code_is_steady_at_each_edge(sources):
+    names, _ = sources
+    edges = rising_edges(names["vclk"])
+    for code in range(256):
+        # the controller takes code k at edges[k + 2] and holds it from edges[k + 3]
+        sampled = sum((level(names[f"vtc{bit}"], edges[code + 3]) > VDD / 2) << bit for bit in range(8))
+        assert sampled == code
+        for bit in range(8):
+            before = level(names[f"vtc{bit}"], edges[code + 3] - 1e-9)
+            after = level(names[f"vtc{bit}"], edges[code + 3] + 1e-9)
+            assert before == after
+
+
+def test_code_changes_on_falling_edge(sources):
+    names, _ = sources
+    edges = rising_edges(names["vclk"])
+    times, levels = names["vtc0"]
+    middles = times[1:][levels[1:] != levels[:-1]] - 0.5e-9
+    assert middles[0] == pytest.approx(edges[3] + 2.5e-9)
+    assert level(names["vclk"], middles[0] - 1.0e-9) == VDD
+    assert level(names["vclk"], middles[0] + 1.0e-9) == 0

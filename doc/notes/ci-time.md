@@ -8,6 +8,14 @@ The CI run of commit 142ae14 (`.ci/run` on a clean clone, 2026-12-23, 8 cores) p
 
 The extracted array costs about 40% more per time point than its schematic (the nominal dc run at tt took 80 s against 59 s, `signoff sim ... dc --corner tt --samples 0`). The dnl bench cannot leave its 1 ns step limit, and every cheaper variant that was tried read the large groups less accurately and saved little time (note on the dnl testbench). The load bench now runs its 1 mA part for 12 us so that ripple comes from the settled limit cycle. The machine's speed also moved by about a third during the day, and the mismatch samples ran at 207 s to 360 s each with eight runs sharing the machine against 213 s for one nominal run alone.
 
-## Fix so far
+## Fix
 
-The step bench now ends 13 us after its step instead of 20 us, which cut it from 24.0 to 19.6 CPU-minutes. The rest is open. Candidates are a dnl bench that holds only the groups that change at each step, fewer time points in the dc and load benches, and a check of how much the 276 dummy devices of the extraction cost per point.
+Three cuts were made, each checked on single runs at one corner (`signoff sim signoff/lovdropreg.toml BENCH --corner tt`, or plain ngspice on the deck that it writes, 2026-12-23, two to four runs sharing the machine).
+
+**The simulated netlist of the array.** Both configurations now simulate the project's own netlist of the array (`extracted` on the cell), which `make extract` writes from Magic's flat extraction with scripts/lean_extraction.py. It leaves out the 276 dummy and spare devices, whose four terminals are all on vin and which carry no current, and the 3,698 couplings under 0.1 fF, which hold 47 fF of the 2,708 fF that Magic extracts. Each of those small couplings joins an inner node of a unit stack to vin, vout or a gate line and adds entries to the matrix for almost no charge. LVS still matches Magic's own extraction, and signoff's pex check accepts the netlist with its 2,660 fF. On the nominal dnl run at tt the full extraction took 195 s, the netlist without the dummies 163 s and the lean netlist 106 s, all with 11,415 points, and no code current moved by more than 0.0007 LSB. On the step bench at tt the full extraction took 342 s and the lean netlist 274 s, with the same undershoot (29.887 mV) and settling (3.780 us against 3.782 us).
+
+**The dnl bench's code period.** A code that turns on group 3 or a larger group keeps the 25 ns cycle, and every other code gets 15 ns, so the sweep takes 4.26 us instead of 6.5 us (note on the dnl testbench). The nominal run at tt took 85 s with 9,189 points against 120 s for the uniform sweep on the same lean netlist.
+
+**The step bench's length.** The step bench ends 9 us after its step instead of 13 us, and its final window is the last 2 us. The slowest settling is now 6.11 us at slow_cold (undershoot 38.37 mV), and tt gives 28.88 mV and 3.77 us. The taps now start at the ladder's own operating point, as in the dc and load benches.
+
+The figures of the whole CI run are in the README.

@@ -2,7 +2,7 @@
 
 The dnl testbench runs the controller in test mode with the power stage alone: the ldo_ctrl_cosim wrapper with its input and output cells, and power_stage (the gate drivers, the switch array and the vin_ctrl decoupling of the analog core). The ladder and the comparators take no part in the array current, so they are left out, and the controller's below, under and over inputs are tied to vss through 10 kOhm. The board is the one of every other testbench: the battery through 0.2 Ohm and 1 nH, with vin and vin_ctrl joined on the board. VOUT is held at 0.9 V by a source behind 10 mOhm with no output capacitor, so the pin current is the array current at every instant.
 
-test_code counts up by one every 25 ns on a 40 MHz clock. The clock is high for 2.5 ns, and every test_code bit changes on its falling edge. Code k is registered at the rising edge at (k + 4) x 25 ns, and its current is the mean pin current from 21 ns to 24 ns after that edge. The gates and vin_ctrl are sampled at 21 ns. scripts/dnl.py turns the 256 currents and the gate samples into these figures:
+test_code counts up by one every clock cycle, from PWL sources that scripts/dnl_stimulus.py writes (`make stimulus`). A cycle is 25 ns when its code turns on group 3 or a larger group and 15 ns otherwise (see Two cycle lengths below). The clock is high for 2.5 ns, and every test_code bit changes on its falling edge. Code k is registered at the (k + 4)th rising edge, and its current is the mean pin current from 4 ns to 1 ns ahead of the next rising edge. The gates and vin_ctrl are sampled at the start of that window. The deck finds each edge on the clock source itself, so the window follows the stimulus. scripts/dnl.py turns the 256 currents and the gate samples into these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -97,7 +97,22 @@ The 20 samples at tt and 1.1 V (`signoff sim CONFIG dnl --corner tt --at vdd=1.1
 
 ## Extracted array
 
-The drawn array's gate lines made the edges of groups 4 and 5 too slow, and power_stage now gives each of them one more driver copy (see the note on gate edges on the extracted array). A nominal dnl run on the extracted array with those copies (`signoff sim` with switch_array's layout key set, slow_cold, 1.1 V, 2026-12-23) gave dnl_max_lsb 0.043 (code 129), lsb_ua 13.66 and gate_residue_mv 0.190 (code 192, gate7), in 146 s and 11,430 points. The extracted netlist still holds the 276 devices of the dummy ring, each with every terminal on vin, and ngspice evaluates them at every point.
+The drawn array's gate lines made the edges of groups 4 and 5 too slow, and power_stage now gives each of them one more driver copy (see the note on gate edges on the extracted array). A nominal dnl run on the extracted array with those copies (`signoff sim` with switch_array's layout key set, slow_cold, 1.1 V, 2026-12-23) gave dnl_max_lsb 0.043 (code 129), lsb_ua 13.66 and gate_residue_mv 0.190 (code 192, gate7), in 146 s and 11,430 points. The extracted netlist still holds the 276 devices of the dummy ring, each with every terminal on vin, and ngspice evaluates them at every point. The netlist that both configurations now simulate leaves those devices out (note on CI time).
+
+## Two cycle lengths
+
+Only a group that turns on needs its gate settled to within a fraction of a millivolt, because a group that turns off carries leakage alone, and the small groups' gate lines settle in a few nanoseconds. The sweep therefore gives the long 25 ns cycle only to the 32 codes that turn on group 3 or a larger group (every code divisible by 8, and code 0), and 15 ns to the rest. Runs on the lean netlist at nominal (2026-12-23, the first rows at tt with `signoff sim signoff/lovdropreg.toml dnl --corner tt --samples 0`, the rest at slow_cold and 1.1 V as the switch_array configuration runs it, plain ngspice on its deck with the stimulus swapped, three runs at a time), compared code by code with the uniform 25 ns sweep at the same corner:
+
+| Short cycle | Long from group | Largest difference | Where | Points | ngspice time |
+|---|---|---|---|---|---|
+| 12.5 ns, tt | 4 | 0.023 LSB | codes turning on group 3 | 8,455 | 74 s |
+| 12.5 ns, tt | 3 | 0.011 LSB | group 0 | 8,663 | 79 s |
+| 12.5 ns, slow_cold | 3 | 0.061 LSB | group 2 | | |
+| 12.5 ns, slow_cold | 2 | 0.031 LSB | group 1 | 9,044 | 107 s |
+| 15 ns, slow_cold | 3 | 0.018 LSB | group 2 | 9,138 | 103 s |
+| 17.5 ns, slow_cold | 3 | 0.010 LSB | group 2 | 9,759 | 99 s |
+
+The uniform sweep at slow_cold took 120 s and 11,380 points. At slow_cold the small groups' edges are slowest, and 12.5 ns left gate1 13 mV from its rail after it turned off. The bench keeps 15 ns and group 3, which at tt read every code within 0.0054 LSB of the uniform sweep on the full extraction, in 85 s and 9,189 points (dnl_max_lsb 0.0206, gate_residue_mv 0.109). The saving is smaller than the simulated time suggests, because the burst of points after each clock edge does not shrink.
 
 ## Earlier findings that still hold
 
