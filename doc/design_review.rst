@@ -100,11 +100,14 @@ without simulation.
        with a line for the switch_array configuration. The fixed step limit
        of the dnl bench stays at 1 ns, because ngspice's error control
        alone left midscale codes up to 1.37 LSB off (note on the dnl
-       testbench).
-     - The CPU lines that .ci/run prints, in the README's CPU table. Not
-       met: the CI run of commit 142ae14 took 31.9 minutes and 190.1
-       CPU-minutes, with the dnl bench at 79.8 against 20 (note on CI
-       time).
+       testbench). Instead the sweep gives 15 ns cycles to the codes that
+       turn on groups 0 to 2, the benches simulate the extraction less its
+       shorted dummies and couplings under 0.1 fF, and the step bench ends
+       9 us after its step (note on CI time).
+     - The CPU lines that .ci/run prints, in the README's CPU table. The CI
+       run of commit 142ae14 took 31.9 minutes and 190.1 CPU-minutes. The
+       CI run of commit 55350ed took 24.3 minutes and 134.9 CPU-minutes,
+       with the dnl bench still at 52.6 against 20.
    * - Second review, finding 11. An 8.9 ns gate edge left 1.2 mV on the
        gate at the sample instant, about 0.2 LSB at midscale.
      - minor

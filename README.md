@@ -39,24 +39,24 @@ This release is the whole regulator as first-cut transistors with the controller
 
 ## Results
 
-Every figure below comes from the CI run of commit 142ae14 on 2026-12-23 (`.ci/run` on a clean clone), which ended with SIGNOFF OPEN for both configurations. Every transistor row of the regulator simulates the extracted switch array (capacitance only) with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
+Every figure below comes from the CI run of commit 55350ed on 2026-12-23 (`.ci/run` on a clean clone), which ended with SIGNOFF OPEN for both configurations. Every transistor row of the regulator simulates the extracted switch array (capacitance only, less the shorted dummies and the couplings under 0.1 fF, see Departures) with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
 
 | Row | Worst figure | Limit | Where | From | Status |
 |---|---|---|---|---|---|
 | regulation_typical | 1.04 mV | at most 15 mV | tt | extracted array | met |
-| regulation | 1.89 mV | at most 15 mV | fast_hot (tt 1.04) | extracted array | met |
-| dc_error | 0.72 mV | at most 15 mV | tt (slow_cold 0.46, fast_hot 0.46) | extracted array | met |
-| dc_error_mismatch | 3.70 mV | at most 15 mV | tt, sample 10 of 10 | extracted array | met |
+| regulation | 1.28 mV | at most 15 mV | slow_cold (fast_hot 1.27, tt 1.04) | extracted array | met |
+| dc_error | 0.75 mV | at most 15 mV | fast_hot (tt 0.72, slow_cold 0.35) | extracted array | met |
+| dc_error_mismatch | 3.61 mV | at most 15 mV | tt, sample 10 of 10 | extracted array | met |
 | comparator_offset | 2.20 mV sigma | at most 3 mV | tt, 1.1 V, 30 samples | schematic | met |
-| undershoot | 37.3 mV | at most 60 mV | slow_cold (fast_hot 24.9) | extracted array | met |
-| settling | 5.5 us | within 30 us | slow_cold (fast_hot 2.9) | extracted array | met |
-| startup | 17.5 us | within 40 us | slow_cold (fast_hot 6.4) | extracted array | met |
-| array_dnl | 0.143 LSB | at most 0.5 LSB | tt, 1.1 V, sample 10 of 20 | extracted array | met |
+| undershoot | 38.4 mV | at most 60 mV | slow_cold (tt 28.9, fast_hot 25.7) | extracted array | met |
+| settling | 6.1 us | within 30 us | slow_cold (tt 3.8, fast_hot 4.2) | extracted array | met |
+| startup | 17.5 us | within 40 us | slow_cold (tt 10.5, fast_hot 6.4) | extracted array | met |
+| array_dnl | 0.185 LSB | at most 0.5 LSB | tt, 1.1 V, sample 7 of 20 | extracted array | met |
 | array_monotonic | 1 | 1 | tt, 1.1 V, all 20 samples | extracted array | met |
-| quiescent | 8.86 uA | at most 30 uA | tt | extracted array, controller as transistors | met |
+| quiescent | 8.85 uA | at most 30 uA | tt | extracted array, controller as transistors | met |
 | falling_load_rise (project row) | 0.10 mV | at most 15 mV | | controller RTL | met |
-| ripple (stretch) | 1.996 mV | at most 2 mV | fast_hot (tt 0.95, slow_cold 0.76) | extracted array | met |
-| efficiency (stretch) | 99.46 % | at least 99 % | fast_hot | extracted array | met |
+| ripple (stretch) | 1.996 mV | at most 2 mV | fast_hot (tt 1.16, slow_cold 0.84) | extracted array | met |
+| efficiency (stretch) | 99.47 % | at least 99 % | fast_hot | extracted array | met |
 | model_undershoot, model_agreement | | | | | pending, the model is not built |
 | logic_bench, logic_reset | | | | | pending, the logic bench is not built |
 | logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_routed | | | | | pending, the flow is not built |
@@ -68,10 +68,10 @@ The switch_array configuration judges the drawn array alone in the same CI run:
 | DRC | no errors in KLayout and in Magic |
 | LVS | match, 1,020 devices, the 276 devices of the dummies and the spare dropped |
 | area | 9,006 um2 (95.2 um by 94.6 um, the array with its ring 90 um by 90 um) |
-| array_dnl at VIN 1.1 V | 0.032 LSB at tt, 0.068 at slow_cold, 0.019 at fast_hot, on the extraction (at most 0.5) |
+| array_dnl at VIN 1.1 V | 0.027 LSB at tt, 0.063 at slow_cold, 0.018 at fast_hot, on the extraction (at most 0.5) |
 | fault_layout_lvs | caught by LVS |
 
-array_dnl of this configuration stays in signoff/pending with its figures. signoff fails the row while a cell of its bench has no layout, and the gate drivers, which the dnl bench drives the array through, are not drawn yet. In the regulator's configuration the planted fault fault_circuit_dc (vref one ladder segment high) is caught by dc_error. The other open parts are listed in signoff/pending.
+array_dnl of this configuration stays in signoff/pending with its figures. signoff fails the row while a cell of its bench has no layout, and the gate drivers, which the dnl bench drives the array through, are not drawn yet. In the regulator's configuration the planted fault fault_circuit_dc (vref one ladder segment high) is caught by dc_error (23.1 mV at fast_hot). The other open parts are listed in signoff/pending.
 
 ## Layout
 
@@ -93,7 +93,7 @@ The ladder divides vtop into VREF (20/21 of vtop) and VREF_L (13/14), and vtop i
 
 The crossing register is also cleared after 32 cycles at code 0, because at light load a stale value from a heavy load would send the next mean far above the load. In test mode the code follows test_code every cycle and test_cmp carries below. Leaving test mode loads the crossing register with the code, so the loop starts tracking from it.
 
-The power stage is 255 units of four pfet_01v8_lvt in series (W 3.3 um, L 0.35 um each), grouped 1, 2, 4 ... 128. The stack keeps the leakage of the whole array to 5.9 uA at fast_hot while a unit still gives about 13 uA at slow_cold (3.34 mA full scale, from the benches/array.sp runs of 2026-12-23 listed under Design benches).
+The power stage is 255 units of four pfet_01v8_lvt in series (W 3.3 um, L 0.35 um each), grouped 1, 2, 4 ... 128. The stack keeps the leakage of the whole array to 5.9 uA at fast_hot while a unit still gives about 13.6 uA at slow_cold (3.48 mA full scale on the extracted array, from the benches/array.sp run listed under Design benches).
 
 The start-up and step runs below show the tracking at work. In the step, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight per cycle, and at the upward crossing it halves to the mean with the cleared register (156 and 0 give 78). From there it moves by one per cycle, and each later crossing takes the mean of the last two (63 and 78 give 70). The plots come from the `make main` run of 2026-12-23 on the tree of commit 5cccf78.
 
@@ -125,7 +125,8 @@ The start-up and step runs below show the tracking at work. In the step, the cod
 | sa_comparator input pair | about 12 um2 per device | 16 um2 (W 16 um, L 1 um) | 12 um2 leaves too little of the 2.5 mV offset target for the latch, and the supply current is 2.16 uA against 2 uA |
 | dc and load benches | settle for at most 6 us | the code for each load is estimated open loop and preloaded through the test mode, and VOUT starts at the vref that the open-loop run reads | from a cleared register the loop needs about 2N cycles to find code N, and a rail started at the nominal vref hid a ladder fault (note on the dc bench start) |
 | load bench | settle for at most 6 us | the 1 mA part runs 12 us and ripple is taken from 2 us to 12 us | the ripple must come from at least 10 us of the settled limit cycle (note on ripple) |
-| dnl bench | error control with a breakpoint at each code edge | steps limited to 1 ns, each code read 21 ns to 24 ns after its edge | error control alone read midscale codes up to 1.37 LSB off, and error control with 1 ns breakpoints for 24 ns after each edge of group 4 and above still read 0.04 LSB more than the 1 ns limit and saved only 6% of the run time (note on the dnl testbench) |
+| dnl bench | error control with a breakpoint at each code edge | steps limited to 1 ns, a 25 ns cycle for a code that turns on group 3 or above and 15 ns for the rest, each code read from 4 ns to 1 ns ahead of the next edge | error control alone read midscale codes up to 1.37 LSB off, and error control with 1 ns breakpoints for 24 ns after each edge of group 4 and above still read 0.04 LSB more than the 1 ns limit and saved only 6% of the run time (note on the dnl testbench) |
+| simulated array | the extraction | Magic's flat extraction less the 276 shorted dummy and spare devices and the 3,698 couplings under 0.1 fF (47 fF of 2,708 fF), written by `make extract` | the full extraction took 195 s on the nominal dnl run and this netlist 106 s, with no code current 0.001 LSB apart, and CI would otherwise pass 150 CPU-minutes (note on CI time). LVS still matches Magic's own extraction |
 | switch_array gate lines | one line per group in every row | a row carries the line of a group only up to its last unit of that group | full-width lines gave 4,029 fF of wiring and slow edges (note on the layout) |
 
 ## Design benches
@@ -140,7 +141,7 @@ These decks are not part of CI. benches/crossings.toml runs them, with the dc an
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends with SIGNOFF OPEN for both configurations (the last lines of the CI run of commit 142ae14), because the rows in signoff/pending are not met or not built yet.
+The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends with SIGNOFF OPEN for both configurations (the last lines of the CI run of commit 55350ed), because the rows in signoff/pending are not met or not built yet.
 
 Besides signoff, the build uses ngspice 45 with d_cosim, Verilator, xschem, Magic (the layout script), KLayout (the layout plot), Yosys, OpenSTA, Icarus Verilog, GNU make, Python 3 with the pinned packages in requirements.txt, and the sky130A PDK under $PDK_ROOT.
 
@@ -154,6 +155,7 @@ Each of these does its own set-up on a fresh machine (Python packages, netlists,
 | `make test` | controller testbenches in Icarus (RTL and gate netlist) and the script tests |
 | `make layout` | the switch array's GDS in build/layout, from layout/switch_array.tcl |
 | `make layout-plot` | doc/plots/switch_array_layout.png from that GDS |
+| `make extract` | the array's simulation netlist in build/extracted, from Magic's extraction of that GDS |
 | `make crossings` | the block, dc and step benches at the five corner crossings, outside CI |
 | `make long-dc` | 30 us dc runs at the three corners, outside CI |
 
@@ -165,17 +167,17 @@ The CPU time of each bench in the same CI run, from the elapsed time that ngspic
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| startup | 3 | 14.8 | 12 |
-| step | 3 | 19.6 | 20 |
-| dc | 13 | 27.8 | 20 |
-| load | 3 | 23.3 | 12 |
-| iq | 1 | 5.7 | 5 |
-| offset | 30 | 2.2 | 3 |
-| dnl | 20 | 79.8 | 20 |
-| benches of the regulator | 73 | 173.3 | 92 |
-| dnl of the switch_array configuration | 3 | 10.4 | 8 for the whole configuration |
+| startup | 3 | 11.6 | 12 |
+| step | 3 | 11.7 | 20 |
+| dc | 13 | 21.7 | 20 |
+| load | 3 | 17.5 | 12 |
+| iq | 1 | 6.6 | 5 |
+| offset | 30 | 2.6 | 3 |
+| dnl | 20 | 52.6 | 20 |
+| benches of the regulator | 73 | 124.3 | 92 |
+| dnl of the switch_array configuration | 3 | 4.8 | 8 for the whole configuration |
 
-.ci/run printed "CI time: 31.9 minutes of wall time on 8 cores, 190.1 CPU-minutes (user and system of every step)": build 0.2, tests 0.6, the switch_array configuration 10.8 and the regulator's configuration with its fault 178.5 CPU-minutes. CI therefore misses both of its own limits, 30 minutes and 150 CPU-minutes. The dnl bench is the main cause, at four times its line. The extracted array costs about 40% more per time point than its schematic, and the 1 ns step limit that the dnl bench needs sets its point count (note on the dnl testbench). The machine's speed also moved by a third during the day (the same nominal dnl run took 156 s and 213 s), so these figures carry that much uncertainty. This is open work for the next stage.
+.ci/run printed "CI time: 24.3 minutes of wall time on 8 cores, 134.9 CPU-minutes (user and system of every step)": build 0.3, tests 0.5, the switch_array configuration 5.1 and the regulator's configuration with its fault 129.0 CPU-minutes. Both are inside CI's limits of 30 minutes and 150 CPU-minutes. The dnl bench is still at 2.6 times its line. Its nominal run at tt took 85 s alone, and the mismatch samples, eight runs at a time, took 2.6 minutes each. The load bench is over its line because its 1 mA part runs 12 us for the ripple. The cuts that brought CI inside its limits are in the note on CI time.
 
 ## Repository
 

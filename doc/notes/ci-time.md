@@ -18,4 +18,6 @@ Three cuts were made, each checked on single runs at one corner (`signoff sim si
 
 **The step bench's length.** The step bench ends 9 us after its step instead of 13 us, and its final window is the last 2 us. The slowest settling is now 6.11 us at slow_cold (undershoot 38.37 mV), and tt gives 28.88 mV and 3.77 us. The taps now start at the ladder's own operating point, as in the dc and load benches.
 
-The figures of the whole CI run are in the README.
+## Result
+
+The CI run of commit 55350ed (`.ci/run` on a clean clone, 2026-12-23, 8 cores) printed 24.3 minutes of wall time and 134.9 CPU-minutes. The benches of the regulator took 124.3 CPU-minutes by ngspice's own times. The dnl bench took 52.6 of them, 2.6 minutes for each mismatch sample with eight runs sharing the machine, against 85 s for the nominal run alone, so it is still the largest line.
