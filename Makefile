@@ -146,3 +146,6 @@ main: setup
 		$(PLOTS)/startup_tt.png --title "Start-up from 0 V at 20 uA, tt"
 	python3 scripts/plot_run.py $(BUILD)/signoff/lovdropreg.sim.step/spec/step/tt/step.txt \
 		$(PLOTS)/step_tt.png --title "Load step from 20 uA to 2 mA, tt" --zoom 2.9e-6 10e-6
+
+# Parts of the build written in their own files
+include $(wildcard mk/*.mk)
