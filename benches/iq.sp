@@ -14,8 +14,8 @@ iload vout 0 20u
 .control
 set num_threads=1
 save v(vout) i(vctrl_meas)
-tran 10n 5u
-meas tran i_ctrl avg i(vctrl_meas) from=2u to=5u
+tran 10n 4u
+meas tran i_ctrl avg i(vctrl_meas) from=2u to=4u
 let iq_ua = i_ctrl * 1e6
 print iq_ua
 rusage totalcputime

@@ -81,16 +81,16 @@ alterparam preload = $code_heavy
 alterparam held=1
 alterparam tload=100u
 reset
-tran 10n 5u
-meas tran v_heavy avg v(vout) from=2u to=5u
+tran 10n 4u
+meas tran v_heavy avg v(vout) from=2u to=4u
 let error_heavy = abs(v_heavy - 0.9)
 
 * vbat sources the current, so its branch current is negative. The charge that
 * goes into the output capacitor over the window is not drawn by the load.
-meas tran i_heavy avg i(vbat) from=2u to=5u
+meas tran i_heavy avg i(vbat) from=2u to=4u
 meas tran v_heavy_start find v(vout) at=2u
-meas tran v_heavy_stop find v(vout) at=5u
-let i_cap = 100n * (v_heavy_stop - v_heavy_start) / 3u
+meas tran v_heavy_stop find v(vout) at=4u
+let i_cap = 100n * (v_heavy_stop - v_heavy_start) / 2u
 let efficiency_pct = 100 * 2m / (-i_heavy - i_cap)
 
 * worst of the three
