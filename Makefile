@@ -149,3 +149,14 @@ main: setup
 
 # Parts of the build written in their own files
 include $(wildcard mk/*.mk)
+
+# The datasheet's curves: the model's start-up, and the step and DNL of a sign-off run in SIGNOFF_RUN
+SIGNOFF_RUN ?= $(BUILD)/signoff
+.PHONY: datasheet-plots
+datasheet-plots: model-trace
+	python3 scripts/plot_model.py $(BUILD)/model/recovery_trace.txt $(PLOTS)/model_startup_recovery.png --stop 400 \
+		--title "Start-up at 20 uA with its over-voltage recovery, model, typical set"
+	python3 scripts/plot_run.py $(SIGNOFF_RUN)/lovdropreg/spec/step/tt/step.txt $(PLOTS)/step_tt.png \
+		--title "Load step from 20 uA to 2 mA, tt, extracted array" --zoom 2.9e-6 10e-6 > /dev/null
+	python3 scripts/plot_dnl.py $(foreach c,tt slow_cold fast_hot,$(c)=$(SIGNOFF_RUN)/switch_array/spec/dnl/$(c)_vdd_1.1/array_current.txt) \
+		$(PLOTS)/array_dnl.png --title "Code currents and DNL at VIN 1.1 V, extracted array, nominal"

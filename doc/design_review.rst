@@ -39,24 +39,30 @@ without simulation.
      - serious
      - Design for 70 ns, synthesise against the slow library, and check the
        routed netlist as transistors at slow_cold.
-     - logic_setup_slow row (flow not built yet, pending); the synthesised
-       netlist already runs as transistors in the iq bench at tt.
+     - logic_setup_slow row in CI (the flow bench, 72.2 ns at the slow
+       library with the 5% derate), and the same bench's run of the routed
+       netlist as transistors at slow_cold through the nine-bit carry of the
+       mean, +8 into saturation and -1 at zero, which matched the RTL in
+       every one of its 27 cycles (note on the controller flow). Synthesis
+       maps to the flow's typical library, and every later step and slack
+       uses the slow and fast libraries.
    * - CI's CPU time (about 172 CPU-minutes before faults, 290 with them) did
        not fit a 2-core machine within 120 minutes.
      - serious
      - A CPU table with a ceiling of 150 CPU-minutes, codes stepped every
        25 ns in the dnl bench, VOUT and taps started at their DC values,
        faults aimed at short rows.
-     - The measured CPU table in the README. On the CI run of this release
-       the benches took 104 CPU-minutes against 100 in the plan, with the dnl
-       bench at 45 against 30 and the step bench at 17.5 against 16. The
-       sign-off as a whole took 96 CPU-minutes of user time.
+     - The measured CPU table in the README. On the CI run of the first
+       release the benches took 104 CPU-minutes against 100 in the plan. On
+       the CI run of commit 439bf8f, with every part built, CI took 122.0
+       CPU-minutes and 22.2 minutes of wall time on 8 cores.
    * - Start-up trips over-voltage at every corner, and a stale crossing
        register trips it again at tt and fast_hot.
      - minor
      - An over event also clears the crossing register.
-     - The controller's testbench (over clears the crossing register); the
-       model's recovery_us (not built yet).
+     - The logic bench's over case and start-up run, and the model's
+       recovery_us at the three corners in CI, a single discharge of 156 us
+       to 271 us (doc/model.md).
    * - The quiescent allotments (22.5 uA) miss the efficiency stretch row at
        2 mA (98.9 %).
      - minor
@@ -107,7 +113,9 @@ without simulation.
      - The CPU lines that .ci/run prints, in the README's CPU table. The CI
        run of commit 142ae14 took 31.9 minutes and 190.1 CPU-minutes. The
        CI run of commit 55350ed took 24.3 minutes and 134.9 CPU-minutes,
-       with the dnl bench still at 52.6 against 20.
+       with the dnl bench still at 52.6 against 20, and the CI run of
+       commit 439bf8f, with the model, logic and flow benches and all three
+       faults added, took 22.2 minutes and 122.0 CPU-minutes.
    * - Second review, finding 11. An 8.9 ns gate edge left 1.2 mV on the
        gate at the sample instant, about 0.2 LSB at midscale.
      - minor

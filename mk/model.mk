@@ -4,7 +4,7 @@ MODEL_SOURCES := model/ldo_model.sv model/ldo_plant.sv $(CTRL_RTL)
 MODEL_KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__buf_1
 MODEL_CASES := step startup recovery
 
-.PHONY: model-bench model-typical
+.PHONY: model-bench model-typical model-trace
 
 # Block runs at the sign-off's corner, their parameter file, then the model's three runs.
 # Only the figures reach stdout, and every log stays in $SIGNOFF_DIR.
@@ -28,6 +28,12 @@ model-bench:
 		grep -E '^(undershoot_mv|startup_us|recovery_us) = [0-9]+\.[0-9]+$$' $$SIGNOFF_DIR/model_$$run.log \
 			|| { echo "model-bench: no figure in model_$$run.log" >&2; exit 1; }; \
 	done
+
+# Start-up with its recovery on the typical set, traced for the datasheet's plot
+model-trace:
+	@mkdir -p $(BUILD)/model
+	@$(IVERILOG) -o $(BUILD)/model/model_tb.vvp benches/model/model_tb.sv $(MODEL_SOURCES)
+	@vvp -n $(BUILD)/model/model_tb.vvp +case=recovery +trace=$(BUILD)/model/recovery_trace.txt
 
 # The three runs on the plant's built-in typical set, without block runs
 model-typical:

@@ -56,6 +56,22 @@ module model_tb;
 
     string which;
 
+    // optional trace for plots: time, VOUT and code once a cycle, ahead of each rising edge
+    string trace_name;
+    int    trace = 0;
+
+    initial
+        if ($value$plusargs("trace=%s", trace_name)) begin
+            trace = $fopen(trace_name, "w");
+            if (trace == 0) begin
+                $display("model_tb: cannot write %s", trace_name);
+                $fatal(1);
+            end
+        end
+
+    always @(negedge clk)
+        if (trace != 0) $fwrite(trace, "%.1f %.6f %0d\n", $realtime, vout, code);
+
     task automatic run_step;
         real sum;
         int  count;

@@ -4,7 +4,7 @@ lovdropreg is a digital low-dropout regulator for SKY130. It gives the always-on
 
 The controller uses fast current tracking, as in "A 250 mV supply voltage digital low-dropout regulator using a fast current tracking scheme" (ETRI Journal, section II-1). At each crossing of VOUT and VREF the 8-bit code becomes the mean of the codes at the last two crossings, so the supply current lands on the load current instead of ringing around it. Below VREF_L the code climbs by eight per cycle, above VREF_H it drops to zero, and between crossings it moves by one.
 
-This release is the whole regulator as first-cut transistors with the controller in the loop, and with the switch array drawn. Every loop bench simulates the array's extraction, and the array has a sign-off configuration of its own (DRC, LVS, extraction and its DNL at three corners). The real-number model, the logic bench, the controller flow, the model and logic faults and the datasheet come next.
+This release is the whole regulator as first-cut transistors with the controller in the loop, the switch array drawn and extracted, a real-number model with its parameters from block runs at each corner, a self-checking logic testbench and reset test of the controller, and the controller through the kit's stock OpenROAD flow. doc/datasheet.md is the datasheet. The regulator's configuration ends with SIGNOFF PASS. The switch array's own configuration ends with SIGNOFF OPEN, because the gate drivers through which its DNL bench drives the array are not drawn yet (see Results).
 
 ## Block diagram
 
@@ -39,12 +39,12 @@ This release is the whole regulator as first-cut transistors with the controller
 
 ## Results
 
-Every figure below comes from the CI run of commit 55350ed on 2026-12-23 (`.ci/run` on a clean clone), which ended with SIGNOFF OPEN for both configurations. Every transistor row of the regulator simulates the extracted switch array (capacitance only, less the shorted dummies and the couplings under 0.1 fF, see Departures) with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
+Every figure below comes from the CI run of commit 439bf8f on 2026-12-23 (`.ci/run` on a clean clone), which ended with SIGNOFF PASS for the regulator's configuration and SIGNOFF OPEN for the switch array's. Every transistor row of the regulator simulates the extracted switch array (capacitance only, less the shorted dummies and the couplings under 0.1 fF, see Departures) with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
 
 | Row | Worst figure | Limit | Where | From | Status |
 |---|---|---|---|---|---|
-| regulation_typical | 1.04 mV | at most 15 mV | tt | extracted array | met |
-| regulation | 1.28 mV | at most 15 mV | slow_cold (fast_hot 1.27, tt 1.04) | extracted array | met |
+| regulation_typical | 0.43 mV | at most 15 mV | tt | extracted array | met |
+| regulation | 2.69 mV | at most 15 mV | slow_cold (fast_hot 2.18, tt 0.43) | extracted array | met |
 | dc_error | 0.75 mV | at most 15 mV | fast_hot (tt 0.72, slow_cold 0.35) | extracted array | met |
 | dc_error_mismatch | 3.61 mV | at most 15 mV | tt, sample 10 of 10 | extracted array | met |
 | comparator_offset | 2.20 mV sigma | at most 3 mV | tt, 1.1 V, 30 samples | schematic | met |
@@ -53,13 +53,21 @@ Every figure below comes from the CI run of commit 55350ed on 2026-12-23 (`.ci/r
 | startup | 17.5 us | within 40 us | slow_cold (tt 10.5, fast_hot 6.4) | extracted array | met |
 | array_dnl | 0.185 LSB | at most 0.5 LSB | tt, 1.1 V, sample 7 of 20 | extracted array | met |
 | array_monotonic | 1 | 1 | tt, 1.1 V, all 20 samples | extracted array | met |
-| quiescent | 8.85 uA | at most 30 uA | tt | extracted array, controller as transistors | met |
+| quiescent | 8.61 uA | at most 30 uA | tt | extracted array, controller as transistors | met |
+| model_undershoot | 37.1 mV | at most 60 mV | slow_cold (tt 30.4, fast_hot 25.9) | model | met |
+| model_agreement (goal) | 0.968 | 0.8 to 1.2 | worst model over worst transistor undershoot | model and extracted array | met |
+| logic_bench | 0 failures | 0 | | controller RTL in the model's plant | met |
+| logic_reset | 0 unknown outputs | 0 | | gate netlist in Icarus | met |
+| logic_setup_slow | 72.2 ns | at least 50 ns | ss_n40C_1v28, 5% derate, routed | OpenROAD flow | met |
+| logic_hold_slow | 2.00 ns | at least 0 | ss_n40C_1v28 | OpenROAD flow | met |
+| logic_setup_fast | 79.1 ns | at least 0 | ff_n40C_1v95 | OpenROAD flow | met |
+| logic_hold_fast | 0.21 ns | at least 0 | ff_n40C_1v95 | OpenROAD flow | met |
+| logic_routed | 0 violations | 0 | detailed route and KLayout DRC | OpenROAD flow | met |
 | falling_load_rise (project row) | 0.10 mV | at most 15 mV | | controller RTL | met |
 | ripple (stretch) | 1.996 mV | at most 2 mV | fast_hot (tt 1.16, slow_cold 0.84) | extracted array | met |
-| efficiency (stretch) | 99.47 % | at least 99 % | fast_hot | extracted array | met |
-| model_undershoot, model_agreement | | | | | pending, the model is not built |
-| logic_bench, logic_reset | | | | | pending, the logic bench is not built |
-| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_routed | | | | | pending, the flow is not built |
+| efficiency (stretch) | 99.43 % | at least 99 % | fast_hot (tt 99.56, slow_cold 99.65) | extracted array | met |
+
+The model bench printed recovery_us, the time from the first over-voltage event of a start-up at 20 uA until VOUT stays within 15 mV of VREF over a 1.5 ms record, of 164.4 us at tt, 156.4 us at slow_cold and 271.1 us at fast_hot. The flow bench's run of the routed controller as transistors at slow_cold matched the RTL in all 27 cycles of its longest paths.
 
 The switch_array configuration judges the drawn array alone in the same CI run:
 
@@ -71,7 +79,7 @@ The switch_array configuration judges the drawn array alone in the same CI run:
 | array_dnl at VIN 1.1 V | 0.027 LSB at tt, 0.063 at slow_cold, 0.018 at fast_hot, on the extraction (at most 0.5) |
 | fault_layout_lvs | caught by LVS |
 
-array_dnl of this configuration stays in signoff/pending with its figures. signoff fails the row while a cell of its bench has no layout, and the gate drivers, which the dnl bench drives the array through, are not drawn yet. In the regulator's configuration the planted fault fault_circuit_dc (vref one ladder segment high) is caught by dc_error (23.1 mV at fast_hot). The other open parts are listed in signoff/pending.
+array_dnl of this configuration stays in signoff/pending with its figures. signoff fails the row while a cell of its bench has no layout, and the gate drivers, which the dnl bench drives the array through, are not drawn yet. In the regulator's configuration three planted faults are caught: fault_circuit_dc (vref one ladder segment high) by dc_error (23.1 mV at fast_hot), fault_circuit_model (vref_l two segments low) by model_undershoot (75.2 mV at slow_cold), and fault_logic (the mean taken without the carry of the nine-bit sum) by logic_bench (74 failures). The other open parts are listed in signoff/pending.
 
 ## Layout
 
@@ -95,7 +103,7 @@ The crossing register is also cleared after 32 cycles at code 0, because at ligh
 
 The power stage is 255 units of four pfet_01v8_lvt in series (W 3.3 um, L 0.35 um each), grouped 1, 2, 4 ... 128. The stack keeps the leakage of the whole array to 5.9 uA at fast_hot while a unit still gives about 13.6 uA at slow_cold (3.48 mA full scale on the extracted array, from the benches/array.sp run listed under Design benches).
 
-The start-up and step runs below show the tracking at work. In the step, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight per cycle, and at the upward crossing it halves to the mean with the cleared register (156 and 0 give 78). From there it moves by one per cycle, and each later crossing takes the mean of the last two (63 and 78 give 70). The plots come from the `make main` run of 2026-12-23 on the tree of commit 5cccf78.
+The start-up and step runs below show the tracking at work. In the step, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight per cycle, and at the upward crossing it halves to the mean with the cleared register (156 and 0 give 78). From there it moves by one per cycle, and each later crossing takes the mean of the last two (63 and 78 give 70). The start-up plot comes from the `make main` run of 2026-12-23 on the tree of commit 5cccf78, and the step plot from the step bench of the CI run of commit 439bf8f (`make datasheet-plots`), where the codes differ a little from the numbers above.
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
@@ -127,6 +135,7 @@ The start-up and step runs below show the tracking at work. In the step, the cod
 | load bench | settle for at most 6 us | the 1 mA part runs 12 us and ripple is taken from 2 us to 12 us | the ripple must come from at least 10 us of the settled limit cycle (note on ripple) |
 | dnl bench | error control with a breakpoint at each code edge | steps limited to 1 ns, a 25 ns cycle for a code that turns on group 3 or above and 15 ns for the rest, each code read from 4 ns to 1 ns ahead of the next edge | error control alone read midscale codes up to 1.37 LSB off, and error control with 1 ns breakpoints for 24 ns after each edge of group 4 and above still read 0.04 LSB more than the 1 ns limit and saved only 6% of the run time (note on the dnl testbench) |
 | simulated array | the extraction | Magic's flat extraction less the 276 shorted dummy and spare devices and the 3,698 couplings under 0.1 fF (47 fF of 2,708 fF), written by `make extract` | the full extraction took 195 s on the nominal dnl run and this netlist 106 s, with no code current 0.001 LSB apart, and CI would otherwise pass 150 CPU-minutes (note on CI time). LVS still matches Magic's own extraction |
+| controller synthesis in the flow | synthesised against the slow library | the stock flow maps to the platform's typical library, and every later step and every slack uses the slow and fast libraries | the stock flow has no setting for it, and the routed netlist keeps 72.2 ns of setup slack at the slow library and matches the RTL as transistors at slow_cold (note on the controller flow) |
 | switch_array gate lines | one line per group in every row | a row carries the line of a group only up to its last unit of that group | full-width lines gave 4,029 fF of wiring and slow edges (note on the layout) |
 
 ## Design benches
@@ -141,9 +150,9 @@ These decks are not part of CI. benches/crossings.toml runs them, with the dc an
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. This release ends with SIGNOFF OPEN for both configurations (the last lines of the CI run of commit 55350ed), because the rows in signoff/pending are not met or not built yet.
+The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. The CI run of commit 439bf8f ended `signoff run signoff/switch_array.toml` with "SIGNOFF OPEN switch_array (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals" and `signoff run signoff/lovdropreg.toml` with "SIGNOFF PASS lovdropreg: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt". The switch array is therefore not signed off on its own while its row in signoff/pending stands.
 
-Besides signoff, the build uses ngspice 45 with d_cosim, Verilator, xschem, Magic (the layout script), KLayout (the layout plot), Yosys, OpenSTA, Icarus Verilog, GNU make, Python 3 with the pinned packages in requirements.txt, and the sky130A PDK under $PDK_ROOT.
+Besides signoff, the build uses ngspice 45 with d_cosim, Verilator, xschem, Magic (the layout script), KLayout (the layout plot and the routed controller's DRC), Yosys, OpenSTA, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, GNU make, Python 3 with the pinned packages in requirements.txt, and the sky130A PDK under $PDK_ROOT.
 
 ## Commands
 
@@ -158,6 +167,9 @@ Each of these does its own set-up on a fresh machine (Python packages, netlists,
 | `make extract` | the array's simulation netlist in build/extracted, from Magic's extraction of that GDS |
 | `make crossings` | the block, dc and step benches at the five corner crossings, outside CI |
 | `make long-dc` | 30 us dc runs at the three corners, outside CI |
+| `make model-typical` | the model's step, start-up and recovery runs on its built-in typical set |
+| `make datasheet-plots` | the datasheet's plots: the model's start-up and, from the sign-off run in SIGNOFF_RUN (default build/signoff), the step at tt and the array's DNL |
+| `make flow` | ldo_ctrl through the stock OpenROAD flow into build/flow, with its slacks and DRC |
 
 CI (.ci/run) runs `make test`, then `signoff run signoff/switch_array.toml` and `signoff run signoff/lovdropreg.toml` on every corner and sample, and prints the CPU table, its wall and CPU time and signoff/pending.
 
@@ -167,28 +179,31 @@ The CPU time of each bench in the same CI run, from the elapsed time that ngspic
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| startup | 3 | 11.6 | 12 |
-| step | 3 | 11.7 | 20 |
-| dc | 13 | 21.7 | 20 |
-| load | 3 | 17.5 | 12 |
-| iq | 1 | 6.6 | 5 |
-| offset | 30 | 2.6 | 3 |
-| dnl | 20 | 52.6 | 20 |
-| benches of the regulator | 73 | 124.3 | 92 |
-| dnl of the switch_array configuration | 3 | 4.8 | 8 for the whole configuration |
+| startup | 3 | 9.6 | 12 |
+| step | 3 | 10.2 | 20 |
+| dc | 13 | 20.5 | 20 |
+| load | 3 | 16.2 | 12 |
+| iq | 1 | 4.6 | 5 |
+| offset | 30 | 2.4 | 3 |
+| dnl | 20 | 36.9 | 20 |
+| benches of the regulator | 73 | 100.3 | 92 |
+| dnl of the switch_array configuration | 3 | 6.2 | 8 for the whole configuration |
 
-.ci/run printed "CI time: 24.3 minutes of wall time on 8 cores, 134.9 CPU-minutes (user and system of every step)": build 0.3, tests 0.5, the switch_array configuration 5.1 and the regulator's configuration with its fault 129.0 CPU-minutes. Both are inside CI's limits of 30 minutes and 150 CPU-minutes. The dnl bench is still at 2.6 times its line. Its nominal run at tt took 85 s alone, and the mismatch samples, eight runs at a time, took 2.6 minutes each. The load bench is over its line because its 1 mA part runs 12 us for the ripple. The cuts that brought CI inside its limits are in the note on CI time.
+.ci/run printed "CI time: 22.2 minutes of wall time on 8 cores, 122.0 CPU-minutes (user and system of every step)": build 0.3, tests 0.8, the switch_array configuration 6.6 and the regulator's configuration 114.3 CPU-minutes. Both are inside CI's limits of 30 minutes and 150 CPU-minutes. The model, logic and flow benches and the three faults are in the regulator's 114.3 minutes but not in the table, because their ngspice runs happen inside their own commands. Their single runs while they were built took about 0.5 to 1 CPU-minute for each model corner, 0.2 for the logic bench and 6 to 7 for the flow bench. The dnl bench is still at 1.8 times its line, and the same bench took 52.6 CPU-minutes in the CI run of commit 55350ed, which shows how much the machine's speed moves. The cuts that brought CI inside its limits are in the note on CI time.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells |
+| xschem/ | leaf cells and the symbols of the leaf cells and ldo_top |
 | spice/ | switch_array, power_stage, ldo_analog, ldo_top, the d_cosim wrapper of ldo_ctrl |
-| layout/ | the Magic script of switch_array and the script of its plot |
+| layout/ | the Magic script of switch_array, its extraction configuration and the script of its plot |
+| model/ | the real-number model: the plant and the loop around the controller RTL |
+| flow/ | the OpenROAD flow's design configuration, constraints and script for ldo_ctrl |
+| mk/ | the make rules of the model, logic and flow benches |
 | rtl/ | ldo_ctrl and its cosimulation wrapper |
-| benches/ | ngspice decks of the benches, board and pin models, the crossings configuration |
+| benches/ | ngspice decks of the benches, board and pin models, the model's, logic and routed-netlist testbenches, the crossings configuration |
 | scripts/ | synthesis, netlist conversion, DNL and plot scripts |
 | tests/ | controller testbenches, script tests and their cases, planted faults |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
-| doc/ | design review, design notes, crossings, plots |
+| doc/ | datasheet, model description, design review, design notes, crossings, plots |
