@@ -191,6 +191,8 @@ The CPU time of each bench in the same CI run, from the elapsed time that ngspic
 
 .ci/run printed "CI time: 22.2 minutes of wall time on 8 cores, 122.0 CPU-minutes (user and system of every step)": build 0.3, tests 0.8, the switch_array configuration 6.6 and the regulator's configuration 114.3 CPU-minutes. Both are inside CI's limits of 30 minutes and 150 CPU-minutes. The model, logic and flow benches and the three faults are in the regulator's 114.3 minutes but not in the table, because their ngspice runs happen inside their own commands. Their single runs while they were built took about 0.5 to 1 CPU-minute for each model corner, 0.2 for the logic bench and 6 to 7 for the flow bench. The dnl bench is still at 1.8 times its line, and the same bench took 52.6 CPU-minutes in the CI run of commit 55350ed, which shows how much the machine's speed moves. The cuts that brought CI inside its limits are in the note on CI time.
 
+The CI run of commit 4cc03ca, which adds only the datasheet, its plots, these tables and an optional trace of the model testbench to 439bf8f, gave the same figures and verdicts. It printed "CI time: 24.3 minutes of wall time on 8 cores, 140.6 CPU-minutes", with the dnl bench at 48.9 CPU-minutes. The margin to 150 CPU-minutes is therefore under a tenth on a slow run, and the dnl bench is where the next cut must come from.
+
 ## Repository
 
 | Folder | Contents |
