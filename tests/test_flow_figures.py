@@ -11,7 +11,7 @@ sys.path.insert(0, str(SCRIPTS))
 import flow_figures  # noqa: E402
 
 
-def run(slacks="flow_slacks.log", route="flow_route.log", drc="flow_drc.lyrdb", drc_log="flow_drc_done.log"):
+def run(slacks="flow_slacks.log", route="flow_route.log", drc="flow_drc.xml", drc_log="flow_drc_done.log"):
     argv = [sys.executable, str(SCRIPTS / "flow_figures.py"), "--slacks", str(CASES / slacks),
             "--route-log", str(CASES / route), "--drc", str(CASES / drc), "--drc-log", str(CASES / drc_log)]
     return subprocess.run(argv, capture_output=True, text=True)
@@ -53,11 +53,11 @@ def test_route_log_cut_short_fails():
 
 
 def test_drc_counts_each_item():
-    assert flow_figures.read_drc_report((CASES / "flow_drc.lyrdb").read_text(), "ldo_ctrl") == {"m1.2": 2, "li.3": 1}
-    assert flow_figures.read_drc_report((CASES / "flow_drc_clean.lyrdb").read_text(), "ldo_ctrl") == {}
+    assert flow_figures.read_drc_report((CASES / "flow_drc.xml").read_text(), "ldo_ctrl") == {"m1.2": 2, "li.3": 1}
+    assert flow_figures.read_drc_report((CASES / "flow_drc_clean.xml").read_text(), "ldo_ctrl") == {}
 
 
-@pytest.mark.parametrize("case", ["flow_drc_no_rules.lyrdb", "flow_drc_garbled.lyrdb"])
+@pytest.mark.parametrize("case", ["flow_drc_no_rules.xml", "flow_drc_garbled.xml"])
 def test_drc_report_that_did_not_run_fails(case):
     with pytest.raises(flow_figures.FigureError):
         flow_figures.read_drc_report((CASES / case).read_text(), "ldo_ctrl")
@@ -65,7 +65,7 @@ def test_drc_report_that_did_not_run_fails(case):
 
 def test_drc_report_on_another_cell_fails():
     with pytest.raises(flow_figures.FigureError):
-        flow_figures.read_drc_report((CASES / "flow_drc.lyrdb").read_text(), "other")
+        flow_figures.read_drc_report((CASES / "flow_drc.xml").read_text(), "other")
 
 
 def test_figures_add_route_and_drc_violations():
@@ -83,6 +83,6 @@ def test_figures_fail_on_a_deck_that_stopped():
 
 
 def test_figures_fail_on_a_missing_file():
-    result = run(drc="flow_drc_absent.lyrdb")
+    result = run(drc="flow_drc_absent.xml")
     assert result.returncode != 0
     assert result.stdout == ""
