@@ -20,23 +20,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf $(BUILD)
 
-# Switch array layout
-# The GDS is redrawn on every call, because it takes a second and a stale one would hide a script change.
+# Drawn cells: the switch array and the gate driver
+# Each GDS is redrawn on every call, because it takes a second and a stale one would hide a script change.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := switch_array gate_driver
 
 .PHONY: layout layout-plot
 layout:
 	@mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/switch_array.gds
-	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/switch_array.tcl \
-		< /dev/null > $(BUILD)/layout/magic.log 2>&1
-	@test -s $(BUILD)/layout/switch_array.gds || { tail $(BUILD)/layout/magic.log; exit 1; }
+	@for cell in $(DRAWN); do \
+		rm -f $(BUILD)/layout/$$cell.gds; \
+		echo "magic layout/$$cell.tcl"; \
+		LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+			< /dev/null > $(BUILD)/layout/$$cell.log 2>&1; \
+		test -s $(BUILD)/layout/$$cell.gds || { tail $(BUILD)/layout/$$cell.log; exit 1; }; \
+	done
 
-# Simulation netlist of the array: Magic's flat extraction (layout/extraction.toml), less shorted
-# dummies and couplings under 0.1 fF (design note on the lean extraction)
+# Simulation netlists of the drawn cells: Magic's flat extraction (layout/extraction.toml), and for
+# the array that less shorted dummies and couplings under 0.1 fF (design note on the lean extraction)
 .PHONY: extract
 extract: layout netlists
-	signoff extract layout/extraction.toml switch_array
+	signoff extract layout/extraction.toml switch_array gate_driver
 	python3 scripts/lean_extraction.py $(BUILD)/extracted/switch_array.spice $(BUILD)/extracted/switch_array.lean.spice
 
 # Clock and test code of the dnl bench
@@ -47,6 +51,7 @@ $(BUILD)/stimulus/dnl_stimulus.inc: scripts/dnl_stimulus.py
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py $(BUILD)/layout/switch_array.gds doc/plots/switch_array_layout.png
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $(BUILD)/layout/gate_driver.gds doc/plots/gate_driver_layout.png --size 300
 
 # Controller
 CTRL_RTL := rtl/ldo_ctrl.sv

@@ -18,14 +18,8 @@ C {devices/ipin.sym} 100 100 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 100 140 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} 100 180 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 100 220 0 0 {name=p4 lab=vss}
-C {devices/capa.sym} 700 250 0 0 {name=Cwire_in m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 220 0 0 {name=l9 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 700 280 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 250 0 0 {name=Cwire_out m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 220 0 0 {name=l11 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 800 280 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Estimated wire loads: about 5 um of li1 and met1 inside the cell on each net
-at 0.1 fF/um. The gate line to the array is counted in switch_array.} 680 320 0 0 0.3 0.3 {}
+T {No wire loads here: the cell is drawn, and its
+wiring comes from the extraction. The gate line to the array is counted in switch_array.} 680 320 0 0 0.3 0.3 {}
 T {Standard-Vt devices: the supply is at least 1.1 V, so they switch fast enough
 and leak far less than lvt devices while idle.} 500 20 0 0 0.3 0.3 {}
 T {Pfet W 3 um and nfet W 1 um: one copy switches the 64 gates of 16 units
