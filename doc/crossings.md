@@ -4,7 +4,7 @@ The three sign-off corners move everything together. slow_cold is ss devices at 
 
 ## Crossings
 
-benches/crossings.toml defines the crossings as corners of its own and holds the same cells and SPICE options as the sign-off configuration. Every crossing keeps vtop at 0.945 V and the clock at 10 MHz.
+benches/crossings.toml defines the crossings as corners of its own and holds the same cells and SPICE options as the sign-off configuration. Every crossing keeps vtop at 0.945 V and the clock at 10 MHz. The runs below simulated the gate drivers from their schematic, with two 0.5 fF wire estimates each; the configuration now takes the drawn driver's extraction, as the sign-off does, and the crossings have not been run again since (note on the gate driver layout).
 
 | Crossing | Devices | VIN | Temperature | res and cap | Case |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 lovdropreg is a digital low-dropout regulator for SKY130 that gives the always-on logic of a chip a 0.9 V rail from a 1.1 V to 1.4 V battery, at loads from 20 uA to 2 mA. It needs a 10 MHz clock, a 0.945 V reference top from the chip and a 100 nF capacitor off chip. Three clocked comparators read VOUT every 100 ns, and a controller of sky130_fd_sc_hd cells sets how many of 255 PMOS units conduct from VIN to VOUT. At each crossing of VOUT and VREF the code becomes the mean of the codes at the last two crossings (fast current tracking, as in "A 250 mV supply voltage digital low-dropout regulator using a fast current tracking scheme", ETRI Journal, section II-1), so the supply current lands on the load current instead of ringing around it.
 
-Every figure below comes from the CI run of commit 439bf8f on 2026-12-23 (`.ci/run` on a clean clone), unless it names another run. That run ended with SIGNOFF PASS for the regulator's configuration and SIGNOFF OPEN for the switch array's own, whose one open row is explained under Characteristics. Each figure says whether it comes from the extracted layout, the schematics or the real-number model. "Extracted" means the switch array's Magic extraction (capacitance only) with every other block from its schematic.
+Every figure below comes from the CI run of commit 23b4fb9 on 2026-12-23 (`.ci/run` on a clean clone), unless it names another run. That run ended with SIGNOFF PASS for the regulator's configuration and for the drawn cells' own. Each figure says whether it comes from the extracted layout, the schematics or the real-number model. "Extracted" means the Magic extractions (capacitance only) of the switch array and the gate driver, with every other block from its schematic.
 
 ## Block diagram
 
@@ -58,21 +58,21 @@ The rows of the specification, with their worst, typical (tt) and best figures o
 
 | Row | Condition | Min | Typ | Max | Limit | From |
 |---|---|---|---|---|---|---|
-| DC error at 1 mA | three corners | 0.35 mV | 0.72 mV | 0.75 mV | at most 15 mV | extracted |
-| DC error at 1 mA, mismatch | tt, 10 samples | 0.47 mV | | 3.61 mV | at most 15 mV | extracted |
-| Regulation, 20 uA, 1 mA and 2 mA | three corners | 0.43 mV | 0.43 mV | 2.69 mV | at most 15 mV | extracted |
+| DC error at 1 mA | three corners | 0.37 mV | 0.72 mV | 0.76 mV | at most 15 mV | extracted |
+| DC error at 1 mA, mismatch | tt, 10 samples | 0.54 mV | | 3.69 mV | at most 15 mV | extracted |
+| Regulation, 20 uA, 1 mA and 2 mA | three corners | 0.44 mV | 0.44 mV | 2.72 mV | at most 15 mV | extracted |
 | Main comparator offset, sigma | tt, 1.1 V, 30 samples | | 2.20 mV | | at most 3 mV | schematic |
-| Undershoot, 20 uA to 2 mA in 100 ns | three corners | 25.7 mV | 28.9 mV | 38.4 mV | at most 60 mV | extracted |
-| Settling to 5 mV after that step | three corners | 3.8 us | 3.8 us | 6.1 us | within 30 us | extracted |
+| Undershoot, 20 uA to 2 mA in 100 ns | three corners | 24.9 mV | 28.9 mV | 37.2 mV | at most 60 mV | extracted |
+| Settling to 5 mV after that step | three corners | 2.9 us | 3.8 us | 6.2 us | within 30 us | extracted |
 | Start-up from 0 V to 0.8775 V at 20 uA | three corners | 6.4 us | 10.5 us | 17.5 us | within 40 us | extracted |
-| Array DNL, test mode, VIN 1.1 V, VOUT 0.9 V | tt, 20 samples | 0.027 LSB | | 0.185 LSB | at most 0.5 LSB | extracted |
+| Array DNL, test mode, VIN 1.1 V, VOUT 0.9 V | tt, 20 samples | 0.032 LSB | | 0.191 LSB | at most 0.5 LSB | extracted |
 | Array monotonic | tt, 20 samples | | every sample | | monotonic | extracted |
-| Array DNL, nominal, VIN 1.1 V | three corners | 0.018 LSB | 0.027 LSB | 0.063 LSB | at most 0.5 LSB | extracted array, schematic drivers |
-| Quiescent current from vin_ctrl, settled at 20 uA | tt, 1.2 V | | 8.61 uA | | at most 30 uA | extracted array, controller as transistors |
+| Array DNL, nominal, VIN 1.1 V | three corners | 0.018 LSB | 0.027 LSB | 0.051 LSB | at most 0.5 LSB | extracted |
+| Quiescent current from vin_ctrl, settled at 20 uA | tt, 1.2 V | | 8.68 uA | | at most 30 uA | extracted array, controller as transistors |
 | Undershoot, real-number model | three corners | 25.9 mV | 30.4 mV | 37.1 mV | at most 60 mV | model |
-| Model against transistors, worst undershoot | | | 0.968 | | 0.8 to 1.2 | model and extracted |
-| Current efficiency at 2 mA (stretch) | three corners | 99.43 % | 99.56 % | 99.65 % | at least 99 % | extracted |
-| Ripple at 1 mA, 10 us of the limit cycle (stretch) | three corners | 0.84 mV | 1.16 mV | 2.00 mV | at most 2 mV | extracted |
+| Model against transistors, worst undershoot | | | 0.998 | | 0.8 to 1.2 | model and extracted |
+| Current efficiency at 2 mA (stretch) | three corners | 99.43 % | 99.56 % | 99.66 % | at least 99 % | extracted |
+| Ripple at 1 mA, 10 us of the limit cycle (stretch) | three corners | 0.53 mV | 1.21 mV | 1.58 mV | at most 2 mV | extracted |
 | Controller checks in the loop, failures | | | 0 | | 0 | controller RTL in the model |
 | Controller outputs unknown after reset | | | 0 | | 0 | gate netlist, Icarus |
 | Setup slack, ss_n40C_1v28, 5% derate, routed | | | 72.2 ns | | at least 50 ns | OpenROAD flow |
@@ -82,12 +82,12 @@ The rows of the specification, with their worst, typical (tt) and best figures o
 | Routing and DRC violations of the routed controller | | | 0 | | 0 | OpenROAD flow, KLayout |
 | VOUT rise after a 2 mA to 20 uA ramp | | | 0.10 mV | | at most 15 mV | controller RTL, behavioural plant |
 
-The routed controller also ran as transistors at slow_cold through its longest paths and matched the RTL in all 27 cycles. The array's own sign-off (DRC, LVS and its DNL at three corners) found no DRC error in KLayout or Magic and an LVS match of 1,020 devices, but its array_dnl row stays open: the gate drivers that the dnl testbench drives the array through are not drawn yet, and signoff holds the row open while a cell of its bench has no layout. The row is met on the drawn array with the drivers' schematics (0.063 LSB at worst). This is the one open item of the release.
+The routed controller also ran as transistors at slow_cold through its longest paths and matched the RTL in all 27 cycles. The drawn cells' own sign-off (DRC, LVS and the array's DNL at three corners on the extracted array and drivers) found no DRC error in KLayout or Magic, an LVS match of 1,020 devices for the array and of 2 devices for the gate driver, and the DNL met (0.051 LSB at worst). No row of the specification is open.
 
 | Model figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | undershoot | 30.43 mV | 37.14 mV | 25.86 mV |
-| transistors' undershoot | 28.88 mV | 38.37 mV | 25.65 mV |
+| transistors' undershoot | 28.87 mV | 37.21 mV | 24.89 mV |
 | start-up | 10.41 us | 17.47 us | 6.41 us |
 | transistors' start-up | 10.46 us | 17.55 us | 6.44 us |
 | over-voltage recovery at 20 uA | 164.4 us | 156.4 us | 271.1 us |
@@ -98,13 +98,14 @@ The model and its parameters are described in doc/model.md.
 
 | Item | Figure | From |
 |---|---|---|
-| Quiescent current (controller, comparators, drivers), tt, 1.2 V, 10 MHz, 20 uA | 8.61 uA | extracted array, controller as transistors |
+| Quiescent current (controller, comparators, drivers), tt, 1.2 V, 10 MHz, 20 uA | 8.68 uA | extracted array, controller as transistors |
 | Array leakage, every unit off | 0.07 uA at tt, 0.001 uA at slow_cold, 5.2 uA at fast_hot (VIN 1.1 V) | extracted |
 | LSB at VOUT 0.9 V, VIN 1.1 V | 16.3 uA at tt, 13.7 uA at slow_cold, 18.1 uA at fast_hot | extracted |
 | Full scale at VOUT 0.9 V, VIN 1.1 V | 4.17 mA at tt, 3.48 mA at slow_cold, 4.61 mA at fast_hot | extracted |
 | Switch array area with its ring of dummies | 9,006 um2 (95.2 um by 94.6 um) | layout |
+| Gate driver cell | 13.98 um2 (2.2 um by 6.3 um), 21 copies 294 um2 | layout |
 
-The clock buffer that feeds clk belongs to the chip's clock tree and is not counted. The ladder, comparators and drivers are not drawn yet, and the controller is placed and routed by the flow bench only to time it, so the array is the only drawn area.
+The clock buffer that feeds clk belongs to the chip's clock tree and is not counted. The ladder and comparators are not drawn yet, the driver copies are not placed (no top-level layout exists), and the controller is placed and routed by the flow bench only to time it, so the array and the driver cell are the only drawn area.
 
 ## Test mode
 
@@ -126,7 +127,7 @@ The regulator has no feedback amplifier and no self-biased block. The loop is a 
 
 ![Load step at tt](plots/step_tt.png)
 
-The 20 uA to 2 mA step at tt on transistors with the extracted array, from the step bench of the CI run of commit 439bf8f (`make datasheet-plots SIGNOFF_RUN=...` on that run's build/signoff). The code climbs by one per cycle until VOUT falls below VREF_L, then by eight, and at the upward crossing it takes the mean with the cleared register.
+The 20 uA to 2 mA step at tt on transistors with the extracted array, from the step bench of the CI run of commit 23b4fb9 (`make datasheet-plots SIGNOFF_RUN=...` on that run's build/signoff). The code climbs by one per cycle until VOUT falls below VREF_L, then by eight, and at the upward crossing it takes the mean with the cleared register.
 
 ![Code currents and DNL](plots/array_dnl.png)
 
@@ -135,6 +136,10 @@ The 256 code currents and their DNL at VIN 1.1 V and VOUT 0.9 V on the extracted
 ![switch_array layout](plots/switch_array_layout.png)
 
 The switch array as drawn by layout/switch_array.tcl (make layout-plot): 255 units and a spare in a 16 by 16 grid inside a ring of dummies, each group of two or more units point-symmetric about the centre.
+
+![gate_driver layout](plots/gate_driver_layout.png)
+
+The gate driver as drawn by layout/gate_driver.tcl (make layout-plot): the nfet (W 1 um) below and the pfet (W 3 um) above one poly gate, vss along the bottom and vdd along the top in metal1, the input and output on metal1 pads between them.
 
 ## Integration
 

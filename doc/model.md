@@ -82,13 +82,13 @@ Every corner makes its own block runs and nothing is cached. Any ngspice error i
 
 ## Agreement
 
-The model figures come from `signoff sim <configuration with the model bench> model --corner CORNER` on 2026-12-23, one run per corner. The transistor figures are those of the last CI run (step and startup benches, extracted array).
+The model figures come from `signoff sim <configuration with the model bench> model --corner CORNER` on 2026-12-23, one run per corner. The transistor figures are those of the CI run of commit 23b4fb9 (step and startup benches, extracted array and gate driver).
 
 | Corner | undershoot, model | undershoot, transistors | ratio | startup, model | startup, transistors | recovery, model |
 |---|---|---|---|---|---|---|
-| tt | 30.43 mV | 28.9 mV | 1.053 | 10.41 us | 10.5 us | 164 us |
-| slow_cold | 37.14 mV | 38.4 mV | 0.967 | 17.47 us | 17.5 us | 156 us |
-| fast_hot | 25.86 mV | 25.7 mV | 1.006 | 6.41 us | 6.4 us | 271 us |
+| tt | 30.43 mV | 28.9 mV | 1.054 | 10.41 us | 10.5 us | 164 us |
+| slow_cold | 37.14 mV | 37.2 mV | 0.998 | 17.47 us | 17.5 us | 156 us |
+| fast_hot | 25.86 mV | 24.9 mV | 1.039 | 6.41 us | 6.4 us | 271 us |
 
 Every ratio is within 6 %, inside the goal of 0.8 to 1.2. At tt the model's code after the step follows a transistor run of benches/step.sp (29.9 mV, `signoff sim signoff/lovdropreg.toml step --corner tt`, 2026-12-23) cycle by cycle, one code behind, because the light-load limit cycle stood one code lower in the model when the step came. Both minima fall in the same cycle, and the model's VOUT stays within 0.6 mV of the transistors' through the step.
 

@@ -23,3 +23,5 @@ Three cuts were made, each checked on single runs at one corner (`signoff sim si
 The CI run of commit 55350ed (`.ci/run` on a clean clone, 2026-12-23, 8 cores) printed 24.3 minutes of wall time and 134.9 CPU-minutes. The benches of the regulator took 124.3 CPU-minutes by ngspice's own times. The dnl bench took 52.6 of them, 2.6 minutes for each mismatch sample with eight runs sharing the machine, against 85 s for the nominal run alone, so it is still the largest line.
 
 The model, logic and flow benches and their two faults came next, and to make room for them the iq bench now averages from 2 us to 4 us and the 2 mA part of the load bench ends at 4 us, each 1 us shorter. The CI run of commit 439bf8f, with every part of the specification built, printed 22.2 minutes of wall time and 122.0 CPU-minutes. Its dnl bench took 36.9 CPU-minutes against 52.6 in the run of 55350ed on an unchanged deck, so the machine's speed still moves by about a third from run to run, and the margin to 150 CPU-minutes is about that much. The next run, of commit 4cc03ca with only documents and plots changed, printed 24.3 minutes and 140.6 CPU-minutes, with the dnl bench at 48.9.
+
+The CI run of commit 23b4fb9, which draws the gate driver and simulates its extraction, printed 21.8 minutes of wall time and 126.0 CPU-minutes, with the dnl bench at 44.5 CPU-minutes of the regulator's 105.5.

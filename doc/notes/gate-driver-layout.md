@@ -4,7 +4,7 @@ The gate driver is drawn by layout/gate_driver.tcl, a short Magic script, and `m
 
 ![gate_driver layout](../plots/gate_driver_layout.png)
 
-The picture comes from `make layout-plot` (KLayout, drawing layers only), run on 2026-12-23 at the commit that adds the cell.
+The picture comes from `make layout-plot` (KLayout, drawing layers only), run on 2026-12-23 on the tree of commit 23b4fb9.
 
 Each source and drain has 0.29 um of diffusion beyond the gate, the least that holds a contact. The extracted devices then have the junction areas and perimeters that the schematic's netlist assumes (ad 0.87 and pd 6.58 for the pfet, 0.29 and 2.58 for the nfet). A first cut with 0.44 um gave the pfet 1.32 um2 of drain area, against the 0.87 um2 that the schematic assumes.
 
@@ -12,10 +12,10 @@ The schematic used to carry two 0.5 fF capacitors as estimates of the cell's own
 
 ## Failures on the way
 
-- **licon.7 on both taps.** The contact rows were drawn 0.10 um inside the ends of the tap, and Magic's full rules want 0.12 um in one direction. Fix: the contact rows were shortened by 0.03 um at each end.
+- **licon.7 on both taps.** The contact rows were drawn 0.10 um inside the ends of the tap, and Magic's DRC in the sky130A tech file wants 0.12 um in one direction. Fix: the contact rows were shortened by 0.03 um at each end.
 - **li.5 at the ends of every diffusion contact.** The li1 strips stopped flush with their contacts, and li1 must overlap a contact by 0.08 um in one direction. Fix: the drain strip and the free ends of the source strips now reach 0.08 um past their contacts.
 
-With both fixed, signoff's drc check found no violation in the kit's KLayout deck or in Magic's full rules. Its lvs check matched 2 devices and 4 ports (`signoff run signoff/switch_array.toml --only drc,lvs,pex`, 2026-12-23).
+With both fixed, signoff's drc check found no violation in the kit's KLayout deck or in Magic's full rules. Its lvs check matched 2 devices and 4 ports (`signoff run signoff/switch_array.toml --only drc,lvs,pex`, 2026-12-23). The CI run of commit 23b4fb9 gave the same, and with the cell drawn the array_dnl row of the drawn cells' configuration was judged on the extracted array and drivers: 0.027 LSB at tt, 0.051 at slow_cold and 0.018 at fast_hot (at most 0.5), ending that configuration with SIGNOFF PASS.
 
 ## Where the copies go
 
