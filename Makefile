@@ -36,11 +36,12 @@ layout:
 		test -s $(BUILD)/layout/$$cell.gds || { tail $(BUILD)/layout/$$cell.log; exit 1; }; \
 	done
 
-# Simulation netlists of the drawn cells: Magic's flat extraction (layout/extraction.toml), and for
-# the array that less shorted dummies and couplings under 0.1 fF (design note on the lean extraction)
+# Simulation netlist of the array: Magic's flat extraction (layout/extraction.toml), less shorted
+# dummies and couplings under 0.1 fF (design note on the lean extraction). The gate driver needs
+# no such netlist: every configuration simulates signoff's own extraction of it.
 .PHONY: extract
 extract: layout netlists
-	signoff extract layout/extraction.toml switch_array gate_driver
+	signoff extract layout/extraction.toml switch_array
 	python3 scripts/lean_extraction.py $(BUILD)/extracted/switch_array.spice $(BUILD)/extracted/switch_array.lean.spice
 
 # Clock and test code of the dnl bench

@@ -170,7 +170,7 @@ Each of these does its own set-up on a fresh machine (Python packages, netlists,
 | `make test` | controller testbenches in Icarus (RTL and gate netlist) and the script tests |
 | `make layout` | the GDS of the switch array and of the gate driver in build/layout, from layout/switch_array.tcl and layout/gate_driver.tcl |
 | `make layout-plot` | doc/plots/switch_array_layout.png and doc/plots/gate_driver_layout.png from those GDS files |
-| `make extract` | the simulation netlists of the array and the gate driver in build/extracted, from Magic's extraction of their GDS |
+| `make extract` | the array's simulation netlist in build/extracted, from Magic's extraction of its GDS (signoff extracts the gate driver itself) |
 | `make crossings` | the block, dc and step benches at the five corner crossings, outside CI |
 | `make long-dc` | 30 us dc runs at the three corners, outside CI |
 | `make model-typical` | the model's step, start-up and recovery runs on its built-in typical set |
@@ -205,7 +205,7 @@ With the same stimulus the dnl bench has taken from 36.9 CPU-minutes (commit 439
 |---|---|
 | xschem/ | leaf cells and the symbols of the leaf cells and ldo_top |
 | spice/ | switch_array, power_stage, ldo_analog, ldo_top, the d_cosim wrapper of ldo_ctrl |
-| layout/ | the Magic scripts of switch_array and gate_driver, their extraction configuration and the script of their plots |
+| layout/ | the Magic scripts of switch_array and gate_driver, the array's extraction configuration and the script of their plots |
 | model/ | the real-number model: the plant and the loop around the controller RTL |
 | flow/ | the OpenROAD flow's design configuration, constraints and script for ldo_ctrl |
 | mk/ | the make rules of the model, logic and flow benches |

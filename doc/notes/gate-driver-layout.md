@@ -8,7 +8,7 @@ The picture comes from `make layout-plot` (KLayout, drawing layers only), run on
 
 Each source and drain has 0.29 um of diffusion beyond the gate, the least that holds a contact. The extracted devices then have the junction areas and perimeters that the schematic's netlist assumes (ad 0.87 and pd 6.58 for the pfet, 0.29 and 2.58 for the nfet). A first cut with 0.44 um gave the pfet 1.32 um2 of drain area, against the 0.87 um2 that the schematic assumes.
 
-The schematic used to carry two 0.5 fF capacitors as estimates of the cell's own wiring. LVS refuses ideal elements, and the extraction now gives that wiring, so the capacitors are gone. Every configuration simulates the extracted cell: 2.4 fF of wiring, 1.4 fF of it between vdd and vss.
+The schematic used to carry two 0.5 fF capacitors as estimates of the cell's own wiring. LVS refuses ideal elements, and the extraction now gives that wiring, so the capacitors are gone. Every configuration gives the cell its layout and simulates signoff's own extraction of it: 2.4 fF of wiring, 1.4 fF of it between vdd and vss. The first commit that drew the cell (23b4fb9) also had `make extract` write the same netlist and pointed the regulator's configuration at it; that was a second extraction of the same cell, and the next commit dropped it.
 
 ## Failures on the way
 
