@@ -39,7 +39,7 @@ This release is the whole regulator as first-cut transistors with the controller
 
 ## Results
 
-Every figure below comes from the CI run of commit 23b4fb9 on 2026-12-23 (`.ci/run` on a clean clone), which ended with SIGNOFF PASS for both configurations. Every transistor row of the regulator simulates the extracted switch array (capacitance only, less the shorted dummies and the couplings under 0.1 fF, see Departures) and the extracted gate driver, with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
+Every figure below comes from the CI run of commit 1264ea1 on 2026-12-23 (`.ci/run` on a clean clone), which ended with SIGNOFF PASS for both configurations. The CI run of commit 23b4fb9, which simulated the same extraction of the gate driver through a netlist of its own, gave every figure the same. Every transistor row of the regulator simulates the extracted switch array (capacitance only, less the shorted dummies and the couplings under 0.1 fF, see Departures) and the extracted gate driver, with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
 
 | Row | Worst figure | Limit | Where | From | Status |
 |---|---|---|---|---|---|
@@ -109,7 +109,7 @@ The crossing register is also cleared after 32 cycles at code 0, because at ligh
 
 The power stage is 255 units of four pfet_01v8_lvt in series (W 3.3 um, L 0.35 um each), grouped 1, 2, 4 ... 128. The stack keeps the leakage of the whole array to 5.9 uA at fast_hot while a unit still gives about 13.6 uA at slow_cold (3.48 mA full scale on the extracted array, from the benches/array.sp run listed under Design benches).
 
-The start-up and step runs below show the tracking at work. In the step, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight per cycle, and at the upward crossing it halves to the mean with the cleared register (156 and 0 give 78). From there it moves by one per cycle, and each later crossing takes the mean of the last two (63 and 78 give 70). The start-up plot comes from the `make main` run of 2026-12-23 on the tree of commit 5cccf78, and the step plot from the step bench of the CI run of commit 23b4fb9 (`make datasheet-plots`), where the codes differ a little from the numbers above.
+The start-up and step runs below show the tracking at work. In the step, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight per cycle, and at the upward crossing it halves to the mean with the cleared register (156 and 0 give 78). From there it moves by one per cycle, and each later crossing takes the mean of the last two (63 and 78 give 70). The start-up plot comes from the `make main` run of 2026-12-23 on the tree of commit 5cccf78, and the step plot from the step bench of the CI run of commit 23b4fb9 (`make datasheet-plots`; the run of 1264ea1 gave the same figures), where the codes differ a little from the numbers above.
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
@@ -156,7 +156,7 @@ These decks are not part of CI. benches/crossings.toml runs them, with the dc an
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. The CI run of commit 23b4fb9 ended `signoff run signoff/switch_array.toml` with "SIGNOFF PASS switch_array: 6 passed; not applicable: lef, rebuilt, goals" and `signoff run signoff/lovdropreg.toml` with "SIGNOFF PASS lovdropreg: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt".
+The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. The CI run of commit 1264ea1 ended `signoff run signoff/switch_array.toml` with "SIGNOFF PASS switch_array: 6 passed; not applicable: lef, rebuilt, goals" and `signoff run signoff/lovdropreg.toml` with "SIGNOFF PASS lovdropreg: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt".
 
 Besides signoff, the build uses ngspice 45 with d_cosim, Verilator, xschem, Magic (the layout script), KLayout (the layout plot and the routed controller's DRC), Yosys, OpenSTA, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, GNU make, Python 3 with the pinned packages in requirements.txt, and the sky130A PDK under $PDK_ROOT.
 
@@ -185,19 +185,19 @@ The CPU time of each bench in the same CI run, from the elapsed time that ngspic
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| startup | 3 | 9.4 | 12 |
-| step | 3 | 9.7 | 20 |
-| dc | 13 | 19.9 | 20 |
-| load | 3 | 15.1 | 12 |
+| startup | 3 | 9.8 | 12 |
+| step | 3 | 10.5 | 20 |
+| dc | 13 | 20.3 | 20 |
+| load | 3 | 15.7 | 12 |
 | iq | 1 | 4.7 | 5 |
-| offset | 30 | 2.2 | 3 |
-| dnl | 20 | 44.5 | 20 |
-| benches of the regulator | 73 | 105.5 | 92 |
-| dnl of the switch_array configuration | 3 | 5.9 | 8 for the whole configuration |
+| offset | 30 | 2.5 | 3 |
+| dnl | 20 | 43.4 | 20 |
+| benches of the regulator | 73 | 106.9 | 92 |
+| dnl of the switch_array configuration | 3 | 6.9 | 8 for the whole configuration |
 
-.ci/run printed "CI time: 21.8 minutes of wall time on 8 cores, 126.0 CPU-minutes (user and system of every step)": build 0.3, tests 0.7, the switch_array configuration 6.2 and the regulator's configuration 118.8 CPU-minutes. Both are inside CI's limits of 30 minutes and 150 CPU-minutes. The model, logic and flow benches and the three faults are in the regulator's 118.8 minutes but not in the table, because their ngspice runs happen inside their own commands. Their single runs while they were built took about 0.5 to 1 CPU-minute for each model corner, 0.2 for the logic bench and 6 to 7 for the flow bench. The cuts that brought CI inside its limits are in the note on CI time.
+.ci/run printed "CI time: 22.9 minutes of wall time on 8 cores, 129.0 CPU-minutes (user and system of every step)": build 0.3, tests 0.8, the switch_array configuration 7.3 and the regulator's configuration 120.6 CPU-minutes. Both are inside CI's limits of 30 minutes and 150 CPU-minutes. The model, logic and flow benches and the three faults are in the regulator's 120.6 minutes but not in the table, because their ngspice runs happen inside their own commands. Their single runs while they were built took about 0.5 to 1 CPU-minute for each model corner, 0.2 for the logic bench and 6 to 7 for the flow bench. The cuts that brought CI inside its limits are in the note on CI time.
 
-With the same stimulus the dnl bench has taken from 36.9 CPU-minutes (commit 439bf8f) to 52.6 (commit 55350ed), and whole CI runs from 122.0 to 140.6 CPU-minutes (commits 439bf8f and 4cc03ca, the latter adding only docs), which shows how much the machine's speed moves. The dnl bench is still at 2.2 times its line in this run. The margin to 150 CPU-minutes is under a tenth on a slow run, and the dnl bench is where the next cut must come from.
+With the same stimulus the dnl bench has taken from 36.9 CPU-minutes (commit 439bf8f) to 52.6 (commit 55350ed), and whole CI runs from 122.0 to 140.6 CPU-minutes (commits 439bf8f and 4cc03ca, the latter adding only docs), which shows how much the machine's speed moves. The dnl bench is still at 2.2 times its line in this run, and the run of commit 23b4fb9 printed 21.8 minutes and 126.0 CPU-minutes. The margin to 150 CPU-minutes is under a tenth on a slow run, and the dnl bench is where the next cut must come from.
 
 ## Repository
 

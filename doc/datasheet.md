@@ -2,7 +2,7 @@
 
 lovdropreg is a digital low-dropout regulator for SKY130 that gives the always-on logic of a chip a 0.9 V rail from a 1.1 V to 1.4 V battery, at loads from 20 uA to 2 mA. It needs a 10 MHz clock, a 0.945 V reference top from the chip and a 100 nF capacitor off chip. Three clocked comparators read VOUT every 100 ns, and a controller of sky130_fd_sc_hd cells sets how many of 255 PMOS units conduct from VIN to VOUT. At each crossing of VOUT and VREF the code becomes the mean of the codes at the last two crossings (fast current tracking, as in "A 250 mV supply voltage digital low-dropout regulator using a fast current tracking scheme", ETRI Journal, section II-1), so the supply current lands on the load current instead of ringing around it.
 
-Every figure below comes from the CI run of commit 23b4fb9 on 2026-12-23 (`.ci/run` on a clean clone), unless it names another run. That run ended with SIGNOFF PASS for the regulator's configuration and for the drawn cells' own. Each figure says whether it comes from the extracted layout, the schematics or the real-number model. "Extracted" means the Magic extractions (capacitance only) of the switch array and the gate driver, with every other block from its schematic.
+Every figure below comes from the CI run of commit 23b4fb9 on 2026-12-23 (`.ci/run` on a clean clone), unless it names another run. That run ended with SIGNOFF PASS for the regulator's configuration and for the drawn cells' own, and the final CI run, of commit 1264ea1, gave every figure the same with the same verdicts. Each figure says whether it comes from the extracted layout, the schematics or the real-number model. "Extracted" means the Magic extractions (capacitance only) of the switch array and the gate driver, with every other block from its schematic.
 
 ## Block diagram
 

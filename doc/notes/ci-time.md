@@ -24,4 +24,4 @@ The CI run of commit 55350ed (`.ci/run` on a clean clone, 2026-12-23, 8 cores) p
 
 The model, logic and flow benches and their two faults came next, and to make room for them the iq bench now averages from 2 us to 4 us and the 2 mA part of the load bench ends at 4 us, each 1 us shorter. The CI run of commit 439bf8f, with every part of the specification built, printed 22.2 minutes of wall time and 122.0 CPU-minutes. Its dnl bench took 36.9 CPU-minutes against 52.6 in the run of 55350ed on an unchanged deck, so the machine's speed still moves by about a third from run to run, and the margin to 150 CPU-minutes is about that much. The next run, of commit 4cc03ca with only documents and plots changed, printed 24.3 minutes and 140.6 CPU-minutes, with the dnl bench at 48.9.
 
-The CI run of commit 23b4fb9, which draws the gate driver and simulates its extraction, printed 21.8 minutes of wall time and 126.0 CPU-minutes, with the dnl bench at 44.5 CPU-minutes of the regulator's 105.5.
+The CI run of commit 23b4fb9, which draws the gate driver and simulates its extraction, printed 21.8 minutes of wall time and 126.0 CPU-minutes, with the dnl bench at 44.5 CPU-minutes of the regulator's 105.5. The run of commit 1264ea1, which only drops a second extraction of the driver, printed 22.9 minutes and 129.0 CPU-minutes, with the dnl bench at 43.4 of the regulator's 106.9.
