@@ -16,8 +16,19 @@ iload vout 0 {iload}
 .param vstart={vtop*20/21}
 .ic v(vout)={vstart} v(cout_top)={vstart}
 
+* output setting and body bias of the corner
+.csparam vsel={vsel}
+.csparam fbb={fbb}
+
 .control
 set num_threads=1
+
+* Only the 0.900 V setting without body bias is built, so any other is refused
+* and prints no figure.
+if abs(vsel) + abs(fbb) > 0
+  echo "dc: vsel and fbb other than 0 are not built"
+  quit
+end
 save v(vout) v(xana.vref)
 
 * The loop needs about 2N cycles to find a code N from zero, so the code is

@@ -12,11 +12,28 @@ iload vout 0 20u
 .control
 set num_threads=1
 save v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-stop when v(vout) > 0.885
+
+* The run stops 2 us after VOUT first comes back below 0.900 V, which is past the
+* first peak, or at 41 us.
+stop when v(vout) > 0.9
 tran 10n 41u
+if time[length(time) - 1] < 40.9u
+  delete all
+  stop when v(vout) < 0.9
+  resume
+end
+if time[length(time) - 1] < 40.9u
+  delete all
+  let t_back = time[length(time) - 1] + 2u
+  stop when time > $&t_back
+  resume
+end
+
 meas tran t_reach when v(vout)=0.8775 rise=1
 let startup_us = (t_reach - 1u) * 1e6
-print startup_us
+meas tran v_peak max v(vout)
+let overshoot_mv = (v_peak - 0.9) * 1000
+print startup_us overshoot_mv
 wrdata startup.txt v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 rusage totalcputime
 .endc

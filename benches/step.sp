@@ -1,10 +1,10 @@
-* lovdropreg load step from 20 uA to 2 mA
+* lovdropreg load step from 20 uA to 2 mA and release back to 20 uA
 
 .include board.inc
 .include loop.inc
 
-.param treset=0.2u tstep=3u
-iload vout 0 pwl(0 20u {tstep} 20u {tstep+100n} 2m)
+.param treset=0.2u tstep=3u trelease=12u
+iload vout 0 pwl(0 20u {tstep} 20u {tstep+100n} 2m {trelease} 2m {trelease+100n} 20u)
 
 * VOUT starts at its nominal value and the ladder taps at their operating point
 .ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21}
@@ -12,26 +12,51 @@ iload vout 0 pwl(0 20u {tstep} 20u {tstep+100n} 2m)
 .control
 set num_threads=1
 save v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-* The run ends 9 us after the step, 1.5 times the slowest settling seen
-* (slow_cold), and a run that has not settled by its last 2 us fails below.
-tran 10n 12u
+* The step's settling window ends 9 us after the step, 1.5 times the slowest
+* settling seen (slow_cold), and the release runs 8 us after it.
+tran 10n 20u
+
+* step
 meas tran v_before avg v(vout) from=2u to=3u
 meas tran v_low min v(vout) from=3u to=12u
 meas tran v_final avg v(vout) from=10u to=12u
 let undershoot_mv = (v_before - v_low) * 1000
 
-* settling: last exit from the 5 mV band around the final value
+* settling: last exit from the 5 mV band around the final value, before the release
 let band = abs(v(vout) - v_final)
 meas tran band_end max band from=10u to=12u
-meas tran t_out when band=5m cross=last
+meas tran t_out when band=5m cross=last from=3u to=12u
 let settling_us = (t_out - 3u) * 1e6
 
 * A run that ends outside the band has not settled, so its figure is past any limit.
 if band_end > 5m
-  echo "step: VOUT still outside the 5 mV band at the end of the run"
+  echo "step: VOUT still outside the 5 mV band at the release"
   let settling_us = 1000
 end
-print undershoot_mv settling_us
+
+* release: peak above the settled 2 mA value, and settling to the 20 uA value
+meas tran v_peak max v(vout) from=12u to=20u
+let release_overshoot_mv = (v_peak - v_final) * 1000
+meas tran v_rest avg v(vout) from=18u to=20u
+meas tran v_rest_early avg v(vout) from=18u to=19u
+meas tran v_rest_late avg v(vout) from=19u to=20u
+let release_band = abs(v(vout) - v_rest)
+meas tran release_band_end max release_band from=18u to=20u
+meas tran t_release_out when release_band=5m cross=last from=12u to=20u
+let release_settling_us = (t_release_out - 12u) * 1e6
+
+* The final value counts only once the rail has stopped moving: its two halves
+* must agree within 1 mV, and the last 2 us must stay inside the band.
+let release_drift_mv = abs(v_rest_late - v_rest_early) * 1000
+if release_drift_mv > 1
+  echo "step: VOUT still drifting at the end of the release window"
+  let release_settling_us = 1000
+end
+if release_band_end > 5m
+  echo "step: VOUT still outside the 5 mV band at the end of the run"
+  let release_settling_us = 1000
+end
+print undershoot_mv settling_us release_overshoot_mv release_settling_us release_drift_mv
 wrdata step.txt v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 rusage totalcputime
 .endc
