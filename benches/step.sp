@@ -6,6 +6,9 @@
 .param treset=0.2u tstep=3u trelease=12u
 iload vout 0 pwl(0 20u {tstep} 20u {tstep+100n} 2m {trelease} 2m {trelease+100n} 20u)
 
+* logic threshold of the code bits
+.csparam vhalf={vdd/2}
+
 * VOUT starts at its nominal value and the ladder taps at their operating point
 .ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21}
 
@@ -45,9 +48,19 @@ meas tran release_band_end max release_band from=18u to=20u
 meas tran t_release_out when release_band=5m cross=last from=12u to=20u
 let release_settling_us = (t_release_out - 12u) * 1e6
 
-* The final value counts only once the rail has stopped moving: its two halves
-* must agree within 1 mV, and the last 2 us must stay inside the band.
+* The final value counts only once the rail has stopped moving: the loop must be
+* back in its limit cycle (the code moves in the last 2 us, where a rail that
+* coasts down through the load holds it at 0), the window's two halves must agree
+* within 1 mV, and the last 2 us must stay inside the band.
+let code = (v(code0) gt vhalf) + 2 * (v(code1) gt vhalf) + 4 * (v(code2) gt vhalf) + 8 * (v(code3) gt vhalf)
++ + 16 * (v(code4) gt vhalf) + 32 * (v(code5) gt vhalf) + 64 * (v(code6) gt vhalf) + 128 * (v(code7) gt vhalf)
+meas tran code_low min code from=18u to=20u
+meas tran code_high max code from=18u to=20u
 let release_drift_mv = abs(v_rest_late - v_rest_early) * 1000
+if code_high eq code_low
+  echo "step: the code stands still at the end of the release window, so VOUT is coasting"
+  let release_settling_us = 1000
+end
 if release_drift_mv > 1
   echo "step: VOUT still drifting at the end of the release window"
   let release_settling_us = 1000
