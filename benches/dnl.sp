@@ -43,6 +43,7 @@ rtest_en test_src test_en 1k
 rbelow below vss 10k
 runder under vss 10k
 rover over vss 10k
+rupper upper vss 10k
 
 rtc0 tc0_src tc0 1k
 rtc1 tc1_src tc1 1k
@@ -54,8 +55,8 @@ rtc6 tc6_src tc6 1k
 rtc7 tc7_src tc7 1k
 
 * controller and power stage
-xctrl clk rst_n below under over test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
-+ code0 code1 code2 code3 code4 code5 code6 code7 test_cmp vin_ctrl vss ldo_ctrl_cosim
+xctrl clk rst_n below under over upper test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
++ code0 code1 code2 code3 code4 code5 code6 code7 sink test_cmp vin_ctrl vss ldo_ctrl_cosim
 xstage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout power_stage
 
 .control
