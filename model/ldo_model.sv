@@ -10,6 +10,8 @@ module ldo_model (
     output logic       below,
     output logic       under,
     output logic       over,
+    output logic       upper,
+    output logic       sink,
     output real        vout
 );
 
@@ -20,9 +22,11 @@ module ldo_model (
     ldo_plant plant (
         .clk   (clk),
         .code  (code),
+        .sink  (sink),
         .below (below),
         .under (under),
         .over  (over),
+        .upper (upper),
         .vout  (vout)
     );
 
@@ -32,9 +36,11 @@ module ldo_model (
         .below     (below),
         .under     (under),
         .over      (over),
+        .upper     (upper),
         .test_en   (1'b0),
         .test_code (8'd0),
         .code      (code),
+        .sink      (sink),
         .test_cmp  (test_cmp)
     );
 

@@ -1,13 +1,15 @@
-// Usage: connect clk and code from the controller, read below, under, over and the real vout, and call
-// set_load(amps) and set_vout(volts); +params=FILE loads a corner's parameters, else the tt set below is used.
+// Usage: connect clk, code and sink from the controller, read below, under, over, upper and the real vout, and
+// call set_load(amps) and set_vout(volts); +params=FILE loads a corner's parameters, else the tt set below is used.
 `timescale 1ns / 1ps
 
 module ldo_plant (
     input  logic       clk,
     input  logic [7:0] code,
+    input  logic       sink,
     output logic       below,
     output logic       under,
     output logic       over,
+    output logic       upper,
     output real        vout
 );
 
@@ -31,16 +33,25 @@ module ldo_plant (
     real delay_low = 3.693e-9;
     real delay_high = 4.157e-9;
 
-    // Array current at VOUT 0.9 V per code, and against VOUT at codes 0 and 255
+    // The upper comparator and the discharge sink have no block runs yet. Until they do, the upper
+    // comparator is estimated as the main one with its tap 7.5 mV higher, and the sink as 1.6 mA at
+    // 0.9 V falling linearly to zero at 0 V.
+    real tap_upper = 0.9074042;
+    real offset_upper = 0.0518e-3;
+    real delay_upper = 3.702e-9;
+
+    // Array current at VOUT 0.9 V per code, against VOUT at codes 0 and 255, and sink current against VOUT
     localparam int CURVE_POINTS = 128;
     real i_code [0:255];
     int  curve_count;
     real curve_vout [0:CURVE_POINTS-1];
     real curve_full [0:CURVE_POINTS-1];
     real curve_zero [0:CURVE_POINTS-1];
+    real curve_sink [0:CURVE_POINTS-1];
     real vin_ref = 1.2;
     real vin_slope = 4.34304;
 
+    localparam real TYPICAL_SINK_SLOPE = 1.6e-3 / 0.9;
     localparam real TYPICAL_LEAKAGE = 72.1146e-9;
     localparam real TYPICAL_UNIT = 26.98884e-6;
     localparam int  TYPICAL_POINTS = 22;
@@ -61,71 +72,154 @@ module ldo_plant (
             curve_vout[k] = 0.045 * k;
             curve_zero[k] = typical_zero[k];
             curve_full[k] = typical_full[k];
+            curve_sink[k] = TYPICAL_SINK_SLOPE * curve_vout[k];
         end
     endtask
 
     // Parameter file
+    // Every scalar, every code current and every point of the four curves must be given exactly once,
+    // as "name value" on a line of its own.
     string params_file;
+
+    localparam int SCALAR_COUNT = 20;
+    string SCALARS [SCALAR_COUNT] = '{
+        "vin", "vin_ref", "vin_slope", "cap", "esr", "clock_period", "substeps", "code_delay",
+        "tap_main", "tap_low", "tap_high", "tap_upper", "offset_main", "offset_low", "offset_high",
+        "offset_upper", "delay_main", "delay_low", "delay_high", "delay_upper"};
+    localparam int CURVE_COUNT = 4;
+    string CURVES [CURVE_COUNT] = '{"curve_vout", "curve_zero", "curve_full", "curve_sink"};
 
     function automatic void fail(input string message);
         $display("ldo_plant: %s", message);
         $fatal(1);
     endfunction
 
+    function automatic int scalar_index(input string name);
+        for (int k = 0; k < SCALAR_COUNT; k++)
+            if (name == SCALARS[k]) return k;
+        return -1;
+    endfunction
+
+    // Icarus compares a string case item as a vector, so this is an if chain
+    task automatic set_scalar(input string name, input real value);
+        if (name == "vin") vin = value;
+        else if (name == "vin_ref") vin_ref = value;
+        else if (name == "vin_slope") vin_slope = value;
+        else if (name == "cap") cap = value;
+        else if (name == "esr") esr = value;
+        else if (name == "clock_period") clock_period = value;
+        else if (name == "substeps") begin
+            substeps = int'(value);
+            if (real'(substeps) != value) fail($sformatf("substeps %g is not a whole number", value));
+        end
+        else if (name == "code_delay") code_delay = value;
+        else if (name == "tap_main") tap_main = value;
+        else if (name == "tap_low") tap_low = value;
+        else if (name == "tap_high") tap_high = value;
+        else if (name == "tap_upper") tap_upper = value;
+        else if (name == "offset_main") offset_main = value;
+        else if (name == "offset_low") offset_low = value;
+        else if (name == "offset_high") offset_high = value;
+        else if (name == "offset_upper") offset_upper = value;
+        else if (name == "delay_main") delay_main = value;
+        else if (name == "delay_low") delay_low = value;
+        else if (name == "delay_high") delay_high = value;
+        else if (name == "delay_upper") delay_upper = value;
+        else fail({"no variable for ", name});
+    endtask
+
+    task automatic set_curve(input int curve, input int index, input real value);
+        case (curve)
+            0: curve_vout[index] = value;
+            1: curve_zero[index] = value;
+            2: curve_full[index] = value;
+            default: curve_sink[index] = value;
+        endcase
+    endtask
+
+    // name.N with N written plainly, so that i_code.7x or i_code.007 is not taken for i_code.7
+    function automatic int indexed(input string name, input string prefix, input int limit);
+        int    index;
+        string digits;
+        if (name.len() <= prefix.len() + 1) return -1;
+        if (name.substr(0, prefix.len()) != {prefix, "."}) return -1;
+        digits = name.substr(prefix.len() + 1, name.len() - 1);
+        if ($sscanf(digits, "%d", index) != 1) return -1;
+        if (digits != $sformatf("%0d", index)) return -1;
+        if (index < 0 || index >= limit) fail({"index out of range: ", name});
+        return index;
+    endfunction
+
     task automatic read_params(input string path);
         int    fd;
+        int    line_number;
         int    count;
+        string line;
         string name;
+        string rest;
         real   value;
         int    index;
-        int    seen_codes;
+        int    curve;
+        bit    seen_scalar [SCALAR_COUNT];
+        bit    seen_code [256];
+        bit    seen_point [CURVE_COUNT][CURVE_POINTS];
 
         fd = $fopen(path, "r");
         if (fd == 0) fail({"cannot open ", path});
-        seen_codes = 0;
+        foreach (seen_scalar[k]) seen_scalar[k] = 1'b0;
+        foreach (seen_code[k]) seen_code[k] = 1'b0;
+        foreach (seen_point[c, k]) seen_point[c][k] = 1'b0;
         curve_count = 0;
-        while (!$feof(fd)) begin
-            count = $fscanf(fd, "%s %g\n", name, value);
-            if (count == -1) break;
-            if (count != 2) fail({"unparsed line in ", path});
-            if ($sscanf(name, "i_code.%d", index) == 1) begin
-                if (index < 0 || index > 255) fail({"code out of range: ", name});
+        line_number = 0;
+
+        while ($fgets(line, fd) != 0) begin
+            line_number++;
+            name = "";
+            rest = "";
+            count = $sscanf(line, "%s %g %s", name, value, rest);
+            if (count <= 0 && name == "") continue;
+            if (count != 2 || value != value)
+                fail($sformatf("unparsed line %0d of %s: %s", line_number, path, line));
+
+            index = indexed(name, "i_code", 256);
+            if (index >= 0) begin
+                if (seen_code[index]) fail({"repeated code current ", name});
+                seen_code[index] = 1'b1;
                 i_code[index] = value;
-                seen_codes++;
-            end else if ($sscanf(name, "curve_vout.%d", index) == 1) begin
-                if (index < 0 || index >= CURVE_POINTS) fail({"curve point out of range: ", name});
-                curve_vout[index] = value;
-                if (index + 1 > curve_count) curve_count = index + 1;
-            end else if ($sscanf(name, "curve_full.%d", index) == 1) begin
-                if (index < 0 || index >= CURVE_POINTS) fail({"curve point out of range: ", name});
-                curve_full[index] = value;
-            end else if ($sscanf(name, "curve_zero.%d", index) == 1) begin
-                if (index < 0 || index >= CURVE_POINTS) fail({"curve point out of range: ", name});
-                curve_zero[index] = value;
-            end else begin
-                if (name == "vin") vin = value;
-                else if (name == "cap") cap = value;
-                else if (name == "esr") esr = value;
-                else if (name == "clock_period") clock_period = value;
-                else if (name == "substeps") substeps = int'(value);
-                else if (name == "code_delay") code_delay = value;
-                else if (name == "tap_main") tap_main = value;
-                else if (name == "tap_low") tap_low = value;
-                else if (name == "tap_high") tap_high = value;
-                else if (name == "offset_main") offset_main = value;
-                else if (name == "offset_low") offset_low = value;
-                else if (name == "offset_high") offset_high = value;
-                else if (name == "delay_main") delay_main = value;
-                else if (name == "delay_low") delay_low = value;
-                else if (name == "delay_high") delay_high = value;
-                else if (name == "vin_ref") vin_ref = value;
-                else if (name == "vin_slope") vin_slope = value;
-                else fail({"unknown parameter ", name});
+                continue;
             end
+
+            curve = -1;
+            for (int c = 0; c < CURVE_COUNT && curve < 0; c++) begin
+                index = indexed(name, CURVES[c], CURVE_POINTS);
+                if (index >= 0) curve = c;
+            end
+            if (curve >= 0) begin
+                if (seen_point[curve][index]) fail({"repeated curve point ", name});
+                seen_point[curve][index] = 1'b1;
+                set_curve(curve, index, value);
+                if (index + 1 > curve_count) curve_count = index + 1;
+                continue;
+            end
+
+            index = scalar_index(name);
+            if (index < 0) fail($sformatf("unknown parameter on line %0d of %s: %s", line_number, path, name));
+            if (seen_scalar[index]) fail({"repeated parameter ", name});
+            seen_scalar[index] = 1'b1;
+            set_scalar(name, value);
         end
         $fclose(fd);
-        if (seen_codes != 256) fail({"fewer than 256 code currents in ", path});
+
+        for (int k = 0; k < SCALAR_COUNT; k++)
+            if (!seen_scalar[k]) fail({"missing parameter ", SCALARS[k], " in ", path});
+        for (int k = 0; k < 256; k++)
+            if (!seen_code[k]) fail($sformatf("missing code current i_code.%0d in %s", k, path));
         if (curve_count < 2) fail({"fewer than two curve points in ", path});
+        for (int c = 0; c < CURVE_COUNT; c++)
+            for (int k = 0; k < curve_count; k++)
+                if (!seen_point[c][k]) fail($sformatf("missing curve point %s.%0d in %s", CURVES[c], k, path));
+        for (int k = 1; k < curve_count; k++)
+            if (curve_vout[k] <= curve_vout[k - 1]) fail($sformatf("curve_vout does not rise at point %0d", k));
         if (substeps < 1) fail("substeps must be at least 1");
     endtask
 
@@ -138,11 +232,18 @@ module ldo_plant (
     real shape_scale;
     real supply_factor;
 
-    function automatic real curve_at(input real x, input int k, input bit full);
+    localparam int ZERO = 0;
+    localparam int FULL = 1;
+    localparam int SINK = 2;
+
+    function automatic real curve_at(input real x, input int k, input int which);
         real t;
         t = (x - curve_vout[k]) / (curve_vout[k + 1] - curve_vout[k]);
-        if (full) return curve_full[k] + t * (curve_full[k + 1] - curve_full[k]);
-        else      return curve_zero[k] + t * (curve_zero[k + 1] - curve_zero[k]);
+        case (which)
+            FULL:    return curve_full[k] + t * (curve_full[k + 1] - curve_full[k]);
+            SINK:    return curve_sink[k] + t * (curve_sink[k + 1] - curve_sink[k]);
+            default: return curve_zero[k] + t * (curve_zero[k + 1] - curve_zero[k]);
+        endcase
     endfunction
 
     function automatic int find_segment(input real x, input int start);
@@ -156,7 +257,7 @@ module ldo_plant (
     task automatic prepare_array;
         int k;
         k = find_segment(0.9, 0);
-        shape_scale = 1.0 / (curve_at(0.9, k, 1) - curve_at(0.9, k, 0));
+        shape_scale = 1.0 / (curve_at(0.9, k, FULL) - curve_at(0.9, k, ZERO));
         supply_factor = 1.0 + vin_slope * (vin - vin_ref);
     endtask
 
@@ -164,8 +265,8 @@ module ldo_plant (
         real zero_at;
         real full_at;
         segment = find_segment(v, segment);
-        zero_at = curve_at(v, segment, 0);
-        full_at = curve_at(v, segment, 1);
+        zero_at = curve_at(v, segment, ZERO);
+        full_at = curve_at(v, segment, FULL);
         return (zero_at + (i_code[c] - i_code[0]) * (full_at - zero_at) * shape_scale) * supply_factor;
     endfunction
 
@@ -183,13 +284,22 @@ module ldo_plant (
         vout = volts;
     endtask
 
-    // Code seen by the array after the gate drivers
+    // Sink current, from the segment that array_current found for the same VOUT
+    function real sink_current(input real v);
+        return curve_at(v, segment, SINK);
+    endfunction
+
+    // Code and sink as the array and the sink see them after their drivers
     logic [7:0] code_applied = 8'd0;
+    logic       sink_applied = 1'b0;
+    real        i_sink = 0.0;
 
     always @(code) code_applied <= #(code_delay * 1e9) code;
+    always @(sink) sink_applied <= #(code_delay * 1e9) sink;
 
     // Capacitor with its ESR, explicit Euler at a fixed step
-    // The array current takes VOUT from the previous step, because the ESR drop it adds is below 1 uV.
+    // The array and sink currents take VOUT from the previous step, because the ESR drop they add is
+    // below 1 uV.
     real step_s;
     real step_ns;
 
@@ -202,8 +312,9 @@ module ldo_plant (
         forever begin
             #(step_ns);
             i_array = array_current(code_applied, vout);
-            v_cap = v_cap + (i_array - i_load) / cap * step_s;
-            vout = v_cap + esr * (i_array - i_load);
+            i_sink = (sink_applied === 1'b1) ? sink_current(vout) : 0.0;
+            v_cap = v_cap + (i_array - i_sink - i_load) / cap * step_s;
+            vout = v_cap + esr * (i_array - i_sink - i_load);
         end
     end
 
@@ -212,12 +323,14 @@ module ldo_plant (
         below = 1'b1;
         under = 1'b1;
         over = 1'b0;
+        upper = 1'b0;
     end
 
     always @(posedge clk) begin
         below <= #(delay_main * 1e9) (vout < tap_main + offset_main);
         under <= #(delay_low * 1e9) (vout < tap_low + offset_low);
         over <= #(delay_high * 1e9) (vout > tap_high + offset_high);
+        upper <= #(delay_upper * 1e9) (vout > tap_upper + offset_upper);
     end
 
 endmodule

@@ -38,11 +38,11 @@ def rising_edges():
 def code_edges(edges):
     """Times at which test_code takes each code.
 
-    The synchroniser passes test_code on at the second rising edge after it
-    changes, so code k is held from edges[k + LEAD - 1] and enters on the
-    falling edge of the cycle before.
+    The controller registers test_code at the first rising edge after it
+    changes and passes it to the code at the second, so code k is held from
+    edges[k + LEAD - 1] and enters on the falling edge two cycles before.
     """
-    return [edges[code + LEAD - 2] + HIGH for code in range(CODES)]
+    return [edges[code + LEAD - 3] + HIGH for code in range(CODES)]
 
 
 def ramp(time, start, stop):

@@ -71,12 +71,12 @@ def test_code_is_steady_at_each_edge(sources):
     names, _ = sources
     edges = rising_edges(names["vclk"])
     for code in range(256):
-        # the controller takes code k at edges[k + 2] and holds it from edges[k + 3]
-        sampled = sum((level(names[f"vtc{bit}"], edges[code + 3]) > VDD / 2) << bit for bit in range(8))
+        # the controller registers code k at edges[k + 2] and holds it in its code from edges[k + 3]
+        sampled = sum((level(names[f"vtc{bit}"], edges[code + 2]) > VDD / 2) << bit for bit in range(8))
         assert sampled == code
         for bit in range(8):
-            before = level(names[f"vtc{bit}"], edges[code + 3] - 1e-9)
-            after = level(names[f"vtc{bit}"], edges[code + 3] + 1e-9)
+            before = level(names[f"vtc{bit}"], edges[code + 2] - 1e-9)
+            after = level(names[f"vtc{bit}"], edges[code + 2] + 1e-9)
             assert before == after
 
 
@@ -85,6 +85,6 @@ def test_code_changes_on_falling_edge(sources):
     edges = rising_edges(names["vclk"])
     times, levels = names["vtc0"]
     middles = times[1:][levels[1:] != levels[:-1]] - 0.5e-9
-    assert middles[0] == pytest.approx(edges[3] + 2.5e-9)
+    assert middles[0] == pytest.approx(edges[2] + 2.5e-9)
     assert level(names["vclk"], middles[0] - 1.0e-9) == VDD
     assert level(names["vclk"], middles[0] + 1.0e-9) == 0

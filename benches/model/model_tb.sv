@@ -31,6 +31,8 @@ module model_tb;
     wire        below;
     wire        under;
     wire        over;
+    wire        upper;
+    wire        sink;
     real        vout;
 
     ldo_model dut (
@@ -40,6 +42,8 @@ module model_tb;
         .below (below),
         .under (under),
         .over  (over),
+        .upper (upper),
+        .sink  (sink),
         .vout  (vout)
     );
 
