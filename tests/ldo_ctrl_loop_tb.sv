@@ -9,6 +9,8 @@ module ldo_ctrl_loop_tb;
     localparam real   VREF = 0.900;
     localparam real   VREF_L = 0.8775;
     localparam real   VREF_H = 0.945;
+    localparam real   VREF_U = 0.9075;
+    localparam real   SINK_A_PER_V = 1.6e-3 / 0.9;
     localparam real   LOAD_HIGH_A = 2e-3;
     localparam real   LOAD_LOW_A = 20e-6;
     localparam int    SETTLE_CYCLES = 500;
@@ -21,9 +23,11 @@ module ldo_ctrl_loop_tb;
     logic       below = 1'b1;
     logic       under = 1'b0;
     logic       over = 1'b0;
+    logic       upper = 1'b0;
     logic       test_en = 1'b0;
     logic [7:0] test_code = 8'd0;
     wire  [7:0] code;
+    wire        sink;
     wire        test_cmp;
 
     ldo_ctrl dut (
@@ -32,9 +36,11 @@ module ldo_ctrl_loop_tb;
         .below     (below),
         .under     (under),
         .over      (over),
+        .upper     (upper),
         .test_en   (test_en),
         .test_code (test_code),
         .code      (code),
+        .sink      (sink),
         .test_cmp  (test_cmp)
     );
 
@@ -44,15 +50,17 @@ module ldo_ctrl_loop_tb;
     real load = LOAD_HIGH_A;
     real vout_at_edge;
 
-    // Comparators latch after the edge, and the capacitor integrates the new code
+    // Comparators latch after the edge, and the capacitor integrates the new code and the sink,
+    // which draws about 1.6 mA at 0.9 V
     always @(posedge clk) begin
         vout_at_edge = vout;
         #10;
         below = vout_at_edge < VREF;
         under = vout_at_edge < VREF_L;
         over = vout_at_edge > VREF_H;
+        upper = vout_at_edge > VREF_U;
         #10;
-        vout = vout + (code * LSB_A - load) * VOLTS_PER_AMP_CYCLE;
+        vout = vout + (code * LSB_A - load - (sink ? SINK_A_PER_V * vout : 0.0)) * VOLTS_PER_AMP_CYCLE;
     end
 
     int  passed = 0;
