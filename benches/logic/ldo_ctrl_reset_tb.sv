@@ -14,7 +14,7 @@ module ldo_ctrl_reset_tb;
     localparam int  PERIOD = 100;
     localparam int  RELEASE_TIME = 1000;
     localparam int  CYCLES_AFTER_RELEASE = 40;
-    localparam int  COPIES = 8;
+    localparam int  COPIES = 16;
     localparam int  SAMPLE_START = 25;
 
     // Clock as in the loop benches, first rising edge at 50 ns
@@ -40,7 +40,9 @@ module ldo_ctrl_reset_tb;
     logic       below [COPIES];
     logic       under [COPIES];
     logic       over [COPIES];
+    logic       upper [COPIES];
     wire  [7:0] code [COPIES];
+    wire        sink [COPIES];
     wire        test_cmp [COPIES];
 
     for (genvar copy = 0; copy < COPIES; copy++) begin : copies
@@ -48,11 +50,13 @@ module ldo_ctrl_reset_tb;
             below[copy] = copy[0];
             under[copy] = copy[1];
             over[copy] = copy[2];
+            upper[copy] = copy[3];
             @(posedge clk);
             #10;
             below[copy] = 1'b1;
             under[copy] = 1'b1;
             over[copy] = 1'b0;
+            upper[copy] = 1'b0;
         end
 
         ldo_ctrl dut (
@@ -61,32 +65,34 @@ module ldo_ctrl_reset_tb;
             .below     (below[copy]),
             .under     (under[copy]),
             .over      (over[copy]),
+            .upper     (upper[copy]),
             .test_en   (test_en),
             .test_code (test_code),
             .code      (code[copy]),
+            .sink      (sink[copy]),
             .test_cmp  (test_cmp[copy])
         );
     end
 
     // Sampling
-    logic [8:0] unknown_seen = '0;
+    logic [9:0] unknown_seen = '0;
     int         nonzero_in_reset = 0;
 
     task automatic sample();
-        logic [8:0] outputs;
+        logic [9:0] outputs;
 
         for (int copy = 0; copy < COPIES; copy++) begin
-            outputs = {test_cmp[copy], code[copy]};
-            for (int bit_index = 0; bit_index < 9; bit_index++) begin
+            outputs = {test_cmp[copy], sink[copy], code[copy]};
+            for (int bit_index = 0; bit_index < 10; bit_index++) begin
                 if ($isunknown(outputs[bit_index]) && !unknown_seen[bit_index]) begin
                     unknown_seen[bit_index] = 1'b1;
-                    $display("unknown output bit %0d (8 is test_cmp) in copy %0d at %0d ns: code %b, test_cmp %b",
-                             bit_index, copy, $time, code[copy], test_cmp[copy]);
+                    $display("unknown output bit %0d (8 is sink, 9 test_cmp) in copy %0d at %0d ns: code %b, sink %b, test_cmp %b",
+                             bit_index, copy, $time, code[copy], sink[copy], test_cmp[copy]);
                 end
             end
-            if (!rst_n && code[copy] !== 8'd0 && !$isunknown(code[copy])) begin
+            if (!rst_n && {sink[copy], code[copy]} !== 9'd0 && !$isunknown({sink[copy], code[copy]})) begin
                 nonzero_in_reset++;
-                $display("code %0d in reset in copy %0d at %0d ns", code[copy], copy, $time);
+                $display("code %0d and sink %b in reset in copy %0d at %0d ns", code[copy], sink[copy], copy, $time);
             end
         end
     endtask
