@@ -56,7 +56,8 @@ module ldo_ctrl (
     logic       below_prev;
     logic       under_prev;
     logic       quarter_armed;
-    logic [1:0] halved;
+    logic       halved_last;
+    logic       halved_before;
     logic [4:0] zero_count;
 
     /* verilator lint_off UNUSEDSIGNAL */
@@ -85,28 +86,30 @@ module ldo_ctrl (
     assign crossed      = below ^ below_prev;
     assign stale        = code_zero & (&zero_count);
     assign quarter      = !under & under_prev & quarter_armed;
-    assign halve        = upper & ~|halved;
+    assign halve        = upper & ~halved_last & ~halved_before;
 
     // Next state
     logic [7:0] code_next;
     logic [7:0] crossing_next;
     logic       sink_next;
     logic       quarter_next;
-    logic [1:0] halved_next;
+    logic       halve_next;
+    logic       halved_keep;
     logic [4:0] zero_count_next;
 
     always_comb begin
         code_next     = code_down1;
         crossing_next = stale ? 8'd0 : crossing;
         sink_next     = sink;
-        halved_next   = {halved[0], 1'b0};
+        halve_next    = 1'b0;
+        halved_keep   = 1'b1;
         quarter_next  = quarter_armed & ~crossed;
 
         if (test_mode) begin
             code_next     = test_value;
             crossing_next = test_value;
             sink_next     = 1'b0;
-            halved_next   = 2'b00;
+            halved_keep   = 1'b0;
             quarter_next  = quarter_armed;
         end else if (over) begin
             code_next     = 8'd0;
@@ -123,7 +126,7 @@ module ldo_ctrl (
             code_next     = code_half;
             crossing_next = code_half;
             sink_next     = 1'b1;
-            halved_next   = {halved[0], 1'b1};
+            halve_next    = 1'b1;
         end else if (crossed) begin
             code_next     = mean;
             crossing_next = mean;
@@ -147,7 +150,8 @@ module ldo_ctrl (
             below_prev    <= 1'b1;
             under_prev    <= 1'b0;
             quarter_armed <= 1'b1;
-            halved        <= 2'b00;
+            halved_last   <= 1'b0;
+            halved_before <= 1'b0;
             zero_count    <= 5'd0;
         end else begin
             code          <= code_next;
@@ -156,7 +160,8 @@ module ldo_ctrl (
             below_prev    <= below;
             under_prev    <= under;
             quarter_armed <= quarter_next;
-            halved        <= halved_next;
+            halved_last   <= halve_next;
+            halved_before <= halved_last & halved_keep;
             zero_count    <= zero_count_next;
         end
     end
