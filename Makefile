@@ -59,7 +59,7 @@ CTRL_RTL := rtl/ldo_ctrl.sv
 CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: cosim synth synth-timing test-rtl test-gates test-scripts falling-load
+.PHONY: cosim synth synth-timing lint test-rtl test-gates test-scripts falling-load
 
 cosim: $(BUILD)/cosim/ldo_ctrl_cosim.so
 
@@ -83,6 +83,10 @@ $(BUILD)/synth/ldo_ctrl.spice: $(BUILD)/synth/ldo_ctrl.json scripts/yosys_to_spi
 
 synth-timing: $(BUILD)/synth/ldo_ctrl.v
 	sta -no_init -exit scripts/sta_ldo_ctrl.tcl | tee $(BUILD)/synth/sta.log
+
+lint:
+	verilator --lint-only -Wall $(CTRL_RTL)
+	verilator --lint-only -Wall --top-module ldo_ctrl_cosim rtl/ldo_ctrl_cosim.sv $(CTRL_RTL)
 
 test-rtl:
 	mkdir -p $(BUILD)/sim
@@ -114,7 +118,7 @@ setup:
 # Everything that runs without the sign-off
 test: setup
 	$(MAKE) all
-	$(MAKE) test-rtl test-gates test-scripts
+	$(MAKE) lint test-rtl test-gates test-scripts
 
 # Corner crossings outside CI, one run folder per bench and crossing (make -j 3 crossings)
 CROSSINGS := slow_hot fast_hot_low fast_cold slow_passives_low fast_passives_high
