@@ -1,8 +1,8 @@
 # DNL testbench accuracy and run time
 
-The dnl testbench runs the controller in test mode with the power stage alone: the ldo_ctrl_cosim wrapper with its input and output cells, and power_stage (the gate drivers, the switch array and the vin_ctrl decoupling of the analog core). The ladder and the comparators take no part in the array current, so they are left out, and the controller's below, under and over inputs are tied to vss through 10 kOhm. The board is the one of every other testbench: the battery through 0.2 Ohm and 1 nH, with vin and vin_ctrl joined on the board. VOUT is held at 0.9 V by a source behind 10 mOhm with no output capacitor, so the pin current is the array current at every instant.
+The dnl testbench runs the controller in test mode with the power stage alone: the ldo_ctrl_cosim wrapper with its input and output cells, and power_stage (the gate drivers, the switch array and the vin_ctrl decoupling of the analog core). The ladder and the comparators take no part in the array current, so they are left out, and the controller's below, under, over and upper inputs are tied to vss through 10 kOhm. The sink output is left on its own net. The board is the one of every other testbench: the battery through 0.2 Ohm and 1 nH, with vin and vin_ctrl joined on the board. VOUT is held at 0.9 V by a source behind 10 mOhm with no output capacitor, so the pin current is the array current at every instant.
 
-test_code counts up by one every clock cycle, from PWL sources that scripts/dnl_stimulus.py writes (`make stimulus`). A cycle is 25 ns when its code turns on group 3 or a larger group and 15 ns otherwise (see Two cycle lengths below). The clock is high for 2.5 ns, and every test_code bit changes on its falling edge. Code k is registered at the (k + 4)th rising edge, and its current is the mean pin current from 4 ns to 1 ns ahead of the next rising edge. The gates and vin_ctrl are sampled at the start of that window. The deck finds each edge on the clock source itself, so the window follows the stimulus. scripts/dnl.py turns the 256 currents and the gate samples into these figures:
+test_code counts up by one every clock cycle, from PWL sources that scripts/dnl_stimulus.py writes (`make stimulus`). A cycle is 25 ns when its code turns on group 3 or a larger group and 15 ns otherwise (see Two cycle lengths below). The clock is high for 2.5 ns, and every test_code bit changes on its falling edge. The controller registers test_code once before it reaches the code, so code k enters test_code two cycles ahead of its own, is registered at the (k + 3)th rising edge and drives the array from the (k + 4)th, and its current is the mean pin current from 4 ns to 1 ns ahead of the next rising edge. The gates and vin_ctrl are sampled at the start of that window. The deck finds each edge on the clock source itself, so the window follows the stimulus. scripts/dnl.py turns the 256 currents and the gate samples into these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -117,3 +117,7 @@ The uniform sweep at slow_cold took 120 s and 11,380 points. At slow_cold the sm
 ## Earlier findings that still hold
 
 The output capacitor stays out, because its charging current after every code step would fall inside the window. Gear integration stays, because trapezoidal integration rings point to point on the clock net. chgtol stays at 1e-13, because the shared bond wire rings by microamperes and the default would follow it in sub-nanosecond steps. Device bypass saves about a third of the time at 1 ns steps, and in the runs of codes 127 to 131 it moved no reading by more than 0.015 LSB.
+
+## Registered test code
+
+When test_code gained its own register in the controller, the stimulus moved each code one cycle earlier, so that every code still drives the array from the (k + 4)th rising edge and the reading windows stayed where they were. A nominal run after the change (`signoff sim signoff/switch_array.toml dnl --corner tt --samples 0 -j 1`, 2026-12-24, extracted array) gave dnl_max_lsb 0.0266 (code 193), lsb_ua 16.347 and gate_residue_mv 0.102 (code 243, gate7), against 0.027 LSB at tt in the last CI run of the switch_array configuration. Without the move every window would have read the previous code.
