@@ -6,7 +6,7 @@ The first strict reader of the plant's parameter file loaded the good test file 
 
 ## Cause
 
-The reader set each scalar in a `case (name)` statement with string items. Icarus 13 compares a string case expression with its items as vectors of unequal width, no item matches, and the statement falls through without setting anything. The default branch could not fail either, because the mismatch stopped the evaluation before it.
+The reader set each scalar in a `case (name)` statement with string items. Icarus 13 compares a string case expression with its items as vectors of unequal width, no item matches, and the statement falls through without setting anything. The default branch, which stops the run, was not taken either.
 
 ## Fix
 
