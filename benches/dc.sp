@@ -8,7 +8,11 @@
 * closed-loop run length, longer only for runs that check the window below
 .param tdc=5u
 .csparam tdc={tdc}
-iload vout 0 {iload}
+* The load ramps in at the sixth clock edge (0.55 us), where the reset and
+* test-mode synchronisers pass the preloaded code on, so that VOUT does not sag
+* 5.5 mV before the loop starts.
+.param tload=0.5u
+iload vout 0 pwl(0 0 {tload} 0 {tload+100n} {iload})
 
 * The taps start at the operating point of the ladder itself, and VOUT at the
 * vref that the first run reads. Taps forced to their nominal values would hide
@@ -39,10 +43,10 @@ alterparam testing=1
 alterparam preload=128
 alterparam tpreload=1u
 reset
-tran 10n 0.8u
-meas tran v_early find v(vout) at=0.4u
-meas tran v_late find v(vout) at=0.8u
-let i_half = 1m + 100n * (v_late - v_early) / 0.4u
+tran 10n 0.9u
+meas tran v_early find v(vout) at=0.6u
+meas tran v_late find v(vout) at=0.9u
+let i_half = 1m + 100n * (v_late - v_early) / 0.3u
 let code_load = floor(128 * 1m / i_half + 0.5)
 if code_load > 255
   let code_load = 255
@@ -51,7 +55,7 @@ if code_load < 1
   let code_load = 1
 end
 print i_half code_load
-meas tran vref_start avg v(xana.vref) from=0.6u to=0.8u
+meas tran vref_start avg v(xana.vref) from=0.7u to=0.9u
 alterparam vstart = $&vref_start
 
 * closed loop from the estimated code

@@ -28,10 +28,10 @@ alterparam testing=1
 alterparam preload=128
 alterparam tpreload=1u
 reset
-tran 10n 0.8u
-meas tran v_early find v(vout) at=0.4u
-meas tran v_late find v(vout) at=0.8u
-let i_half = 1m + 100n * (v_late - v_early) / 0.4u
+tran 10n 0.9u
+meas tran v_early find v(vout) at=0.6u
+meas tran v_late find v(vout) at=0.9u
+let i_half = 1m + 100n * (v_late - v_early) / 0.3u
 let code_mid = floor(128 * 1m / i_half + 0.5)
 let code_heavy = floor(128 * 2m / i_half + 0.5)
 if code_mid > 255
@@ -41,7 +41,7 @@ if code_heavy > 255
   let code_heavy = 255
 end
 print i_half code_mid code_heavy
-meas tran vref_start avg v(xana.vref) from=0.6u to=0.8u
+meas tran vref_start avg v(xana.vref) from=0.7u to=0.9u
 alterparam vstart = $&vref_start
 set code_mid = "$&code_mid"
 set code_heavy = "$&code_heavy"
@@ -55,16 +55,16 @@ meas tran v_light avg v(vout) from=1.5u to=3u
 let error_light = abs(v_light - 0.9)
 set error_light = "$&error_light"
 
-* 1 mA from its estimated code. The code is 0 until the reset synchroniser lets
-* go at the fourth clock edge (0.35 us), and a load already at 1 mA would pull
-* VOUT 3.5 mV down before the loop starts. The loop took about 9 us to settle
-* from that, so the load ramps up across that edge instead.
+* 1 mA from its estimated code. The code is 0 until the reset and test-mode
+* synchronisers pass the preload on at the sixth clock edge (0.55 us), and a load
+* already at 1 mA would pull VOUT 5.5 mV down before the loop starts. The loop
+* took about 9 us to settle from such a dip, so the load ramps up at that edge.
 alterparam iload=1m
 alterparam testing=1
 alterparam preload = $code_mid
 alterparam tpreload=0.5u
 alterparam held=0
-alterparam tload=0.3u
+alterparam tload=0.5u
 reset
 tran 10n 12u
 meas tran v_mid avg v(vout) from=2u to=5u
