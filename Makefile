@@ -164,7 +164,7 @@ include $(wildcard mk/*.mk)
 SIGNOFF_RUN ?= $(BUILD)/signoff
 .PHONY: datasheet-plots
 datasheet-plots: model-trace
-	python3 scripts/plot_model.py $(BUILD)/model/recovery_trace.txt $(PLOTS)/model_startup_recovery.png --stop 400 \
+	python3 scripts/plot_model.py $(BUILD)/model/record_trace.txt $(PLOTS)/model_startup_recovery.png --stop 400 \
 		--title "Start-up at 20 uA with its over-voltage recovery, model, typical set"
 	python3 scripts/plot_run.py $(SIGNOFF_RUN)/lovdropreg/spec/step/tt/step.txt $(PLOTS)/step_tt.png \
 		--title "Load step from 20 uA to 2 mA, tt, extracted array" --zoom 2.9e-6 10e-6 > /dev/null

@@ -2,7 +2,7 @@
 
 MODEL_SOURCES := model/ldo_model.sv model/ldo_plant.sv $(CTRL_RTL)
 MODEL_KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__buf_1
-MODEL_CASES := step startup recovery
+MODEL_CASES := step startup record
 
 .PHONY: model-bench model-typical model-trace
 
@@ -16,6 +16,7 @@ model-bench:
 	@status=0; \
 	(cd $$SIGNOFF_DIR && ngspice -b $(abspath benches/model/comparators.sp) > comparators.log 2>&1) & comparators=$$!; \
 	(cd $$SIGNOFF_DIR && ngspice -b $(abspath benches/model/array.sp) > array.log 2>&1) || status=1; \
+	(cd $$SIGNOFF_DIR && ngspice -b $(abspath benches/model/discharge.sp) > discharge.log 2>&1) || status=1; \
 	wait $$comparators || status=1; \
 	if [ $$status -ne 0 ]; then echo "model-bench: a block run failed, see $$SIGNOFF_DIR" >&2; exit 1; fi
 	@python3 scripts/model_params.py $$SIGNOFF_DIR $$SIGNOFF_DIR/params.txt \
@@ -25,15 +26,15 @@ model-bench:
 	@for run in $(MODEL_CASES); do \
 		vvp -n $$SIGNOFF_DIR/model_tb.vvp +case=$$run +params=$$SIGNOFF_DIR/params.txt \
 			> $$SIGNOFF_DIR/model_$$run.log 2>&1 || { cat $$SIGNOFF_DIR/model_$$run.log >&2; exit 1; }; \
-		grep -E '^(undershoot_mv|startup_us|recovery_us) = [0-9]+\.[0-9]+$$' $$SIGNOFF_DIR/model_$$run.log \
+		grep -E '^(undershoot_mv|settling_us|release_overshoot_mv|release_settling_us|startup_us|overshoot_mv|band_us|record_peak_mv) = -?[0-9]+\.[0-9]+$$' $$SIGNOFF_DIR/model_$$run.log \
 			|| { echo "model-bench: no figure in model_$$run.log" >&2; exit 1; }; \
 	done
 
-# Start-up with its recovery on the typical set, traced for the datasheet's plot
+# Start-up record on the typical set, traced for the datasheet's plot
 model-trace:
 	@mkdir -p $(BUILD)/model
 	@$(IVERILOG) -o $(BUILD)/model/model_tb.vvp benches/model/model_tb.sv $(MODEL_SOURCES)
-	@vvp -n $(BUILD)/model/model_tb.vvp +case=recovery +trace=$(BUILD)/model/recovery_trace.txt
+	@vvp -n $(BUILD)/model/model_tb.vvp +case=record +trace=$(BUILD)/model/record_trace.txt
 
 # The three runs on the plant's built-in typical set, without block runs
 model-typical:

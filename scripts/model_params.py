@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Parameter file of the real-number model from the comparator and array block runs."""
+"""Parameter file of the real-number model from the comparator, array and discharge block runs."""
 
 import argparse
 import math
@@ -20,16 +20,14 @@ SUBSTEPS = 100
 FIRST_EDGE = 5
 LAST_EDGE = 34
 
-TAPS = {"main": "dc_vref", "low": "dc_vref_l", "high": "dc_vtop"}
+TAPS = {"main": "dc_vref", "low": "dc_vref_l", "high": "dc_vtop", "upper": "dc_vref_u"}
+COMPARATORS = ("main", "low", "high", "upper")
 
-COMPARATOR_NAMES = [
-    "dc_vref", "dc_vref_l", "dc_vtop",
-    "trip_main", "trip_low", "trip_high",
-    "edge_main", "edge_low", "edge_high",
-    "delay_main_up", "delay_main_down",
-    "delay_low_up", "delay_low_down",
-    "delay_high_up", "delay_high_down",
-]
+COMPARATOR_NAMES = (
+    list(TAPS.values())
+    + [f"{kind}_{which}" for kind in ("trip", "edge") for which in COMPARATORS]
+    + [f"delay_{which}_{direction}" for which in COMPARATORS for direction in ("up", "down")]
+)
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
@@ -69,7 +67,7 @@ def read_comparators(path):
     missing = [name for name in COMPARATOR_NAMES if name not in values]
     if missing:
         raise ParamsError(f"{path} lacks " + ", ".join(missing))
-    for which in ("main", "low", "high"):
+    for which in COMPARATORS:
         edge = values[f"edge_{which}"]
         if not FIRST_EDGE <= edge <= LAST_EDGE:
             raise ParamsError(f"{which} comparator tripped at edge {edge:g}, outside its window")
@@ -128,7 +126,18 @@ def read_array(folder):
     return currents, zero, full, middle, second
 
 
-def build(comparators, currents, zero, full, middle, second, vin, fclk):
+def read_discharge(folder, points):
+    """Sink current against VOUT with the sink on, at the points of the array's sweeps."""
+    check_log(os.path.join(folder, "discharge.log"))
+    rows = read_sweep(os.path.join(folder, "discharge_vout.txt"))
+    if [row[0] for row in rows] != points:
+        raise ParamsError("the discharge sweep's VOUT points differ from the array's")
+    if at(rows, 0.9) <= 0:
+        raise ParamsError("the discharge sink draws no current at 0.9 V")
+    return [current for _, current in rows]
+
+
+def build(comparators, currents, zero, full, middle, second, sink, vin, fclk):
     """Parameter lines, and the model's error at code 128 against its own sweep."""
     full_ref = at(full, 0.9)
     zero_ref = at(zero, 0.9)
@@ -154,17 +163,18 @@ def build(comparators, currents, zero, full, middle, second, vin, fclk):
         f"substeps {SUBSTEPS}",
         f"code_delay {CODE_DELAY_S:.6g}",
     ]
-    for which in ("main", "low", "high"):
+    for which in COMPARATORS:
         delay = max(comparators[f"delay_{which}_up"], comparators[f"delay_{which}_down"])
         tap = comparators[TAPS[which]]
         lines.append(f"tap_{which} {tap:.7g}")
         lines.append(f"offset_{which} {comparators['trip_' + which] - tap:.6g}")
         lines.append(f"delay_{which} {delay:.6g}")
     lines += [f"i_code.{code} {current:.7g}" for code, current in enumerate(currents)]
-    for index, ((v, i_zero), (_, i_full)) in enumerate(zip(zero, full)):
+    for index, ((v, i_zero), (_, i_full), i_sink) in enumerate(zip(zero, full, sink)):
         lines.append(f"curve_vout.{index} {v:.6g}")
         lines.append(f"curve_zero.{index} {i_zero:.7g}")
         lines.append(f"curve_full.{index} {i_full:.7g}")
+        lines.append(f"curve_sink.{index} {i_sink:.7g}")
     return "\n".join(lines) + "\n", worst
 
 
@@ -178,7 +188,8 @@ def main(argv=None):
     try:
         comparators = read_comparators(os.path.join(args.folder, "comparators.log"))
         array = read_array(args.folder)
-        text, worst = build(comparators, *array, vin=args.vin, fclk=args.fclk)
+        sink = read_discharge(args.folder, [row[0] for row in array[1]])
+        text, worst = build(comparators, *array, sink, vin=args.vin, fclk=args.fclk)
     except (OSError, ParamsError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1

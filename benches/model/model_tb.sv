@@ -1,29 +1,33 @@
-// Step, start-up and recovery runs of the real-number model (+case=step, startup or recovery)
+// Step and release, start-up, and long start-up record of the real-number model
+// (+case=step, startup or record)
 `timescale 1ns / 1ps
 
 module model_tb;
 
     localparam real PERIOD_NS = 100.0;
     localparam real VTOP = 0.945;
-    localparam real VREF = VTOP * 20.0 / 21.0;
-    localparam real VREF_L = VTOP * 13.0 / 14.0;
+    localparam real VREF = VTOP * 120.0 / 126.0;
+    localparam real VREF_L = VTOP * 117.0 / 126.0;
     localparam real LIGHT_A = 20e-6;
     localparam real HEAVY_A = 2e-3;
+    localparam real EDGE_NS = 100.0;
 
-    // step: settled at 20 uA, 100 ns edge to 2 mA at 3 us
+    // step: settled at 20 uA, 100 ns edge to 2 mA at 3 us, release back to 20 uA at 12 us
     localparam real STEP_RESET_NS = 200.0;
     localparam real STEP_AT_NS = 3000.0;
-    localparam real STEP_EDGE_NS = 100.0;
-    localparam real STEP_END_NS = 12000.0;
+    localparam real RELEASE_AT_NS = 12000.0;
+    localparam real STEP_END_NS = 20000.0;
+    localparam real SETTLING_BAND = 5e-3;
 
-    // start-up from 0 V, reset released at 1 us
+    // start-up from 0 V, reset released at 1 us, run until 2 us after VOUT first falls back below VREF
     localparam real STARTUP_RESET_NS = 1000.0;
     localparam real STARTUP_END_NS = 41000.0;
+    localparam real STARTUP_AFTER_NS = 2000.0;
 
-    // recovery after the first over-voltage event, 1.5 ms record
-    localparam real RECOVERY_END_NS = 1.5e6;
-    localparam real RECOVERY_BAND = 15e-3;
-    localparam real RECOVERY_HOLD_NS = 100e3;
+    // the same start-up over a 1.5 ms record, which must end in_band the band
+    localparam real RECORD_END_NS = 1.5e6;
+    localparam real RECORD_BAND = 15e-3;
+    localparam real RECORD_HOLD_NS = 100e3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -76,102 +80,160 @@ module model_tb;
     always @(negedge clk)
         if (trace != 0) $fwrite(trace, "%.1f %.6f %0d\n", $realtime, vout, code);
 
-    task automatic run_step;
+    // load with 100 ns edges from LIGHT_A to HEAVY_A at STEP_AT_NS and back at RELEASE_AT_NS
+    function automatic real step_load(input real now);
+        if (now < STEP_AT_NS) return LIGHT_A;
+        if (now < STEP_AT_NS + EDGE_NS) return LIGHT_A + (HEAVY_A - LIGHT_A) * (now - STEP_AT_NS) / EDGE_NS;
+        if (now < RELEASE_AT_NS) return HEAVY_A;
+        if (now < RELEASE_AT_NS + EDGE_NS) return HEAVY_A - (HEAVY_A - LIGHT_A) * (now - RELEASE_AT_NS) / EDGE_NS;
+        return LIGHT_A;
+    endfunction
+
+    // VOUT once a nanosecond over the step run, for the windows taken afterwards
+    localparam int STEP_POINTS = int'(STEP_END_NS);
+    real trace_step [0:STEP_POINTS-1];
+
+    function automatic real mean_between(input real from_ns, input real to_ns);
         real sum;
         int  count;
+        sum = 0.0;
+        count = 0;
+        for (int k = int'(from_ns); k < int'(to_ns); k++) begin
+            sum += trace_step[k];
+            count++;
+        end
+        return sum / count;
+    endfunction
+
+    // last time in [from_ns, to_ns) at which VOUT lay outside final +- band, or from_ns if never
+    function automatic real last_outside(input real from_ns, input real to_ns, input real final_v, input real band);
+        real last;
+        last = from_ns;
+        for (int k = int'(from_ns); k < int'(to_ns); k++)
+            if (trace_step[k] > final_v + band || trace_step[k] < final_v - band) last = k + 1;
+        return last;
+    endfunction
+
+    task automatic run_step;
         real v_before;
+        real v_heavy;
+        real v_light;
         real v_low;
-        real amps;
+        real v_peak;
+        real settling_ns;
 
         dut.set_vout(VREF);
         dut.set_load(LIGHT_A);
         #(STEP_RESET_NS) rst_n = 1'b1;
-
-        // mean before the step, then the minimum after it
-        #(2000.0 - STEP_RESET_NS);
-        sum = 0.0;
-        count = 0;
-        while ($realtime < STEP_AT_NS) begin
-            sum += vout;
-            count++;
-            #1;
-        end
-        v_before = sum / count;
-
-        v_low = vout;
         while ($realtime < STEP_END_NS) begin
-            if ($realtime < STEP_AT_NS + STEP_EDGE_NS)
-                amps = LIGHT_A + (HEAVY_A - LIGHT_A) * ($realtime - STEP_AT_NS) / STEP_EDGE_NS;
-            else
-                amps = HEAVY_A;
-            dut.set_load(amps);
-            if (vout < v_low) v_low = vout;
+            dut.set_load(step_load($realtime));
+            trace_step[int'($realtime)] = vout;
             #1;
         end
+
+        // step: mean before it, lowest after it, settled 2 mA value at the end of its window
+        v_before = mean_between(2000.0, STEP_AT_NS);
+        v_heavy = mean_between(RELEASE_AT_NS - 2000.0, RELEASE_AT_NS);
+        v_low = trace_step[int'(STEP_AT_NS)];
+        for (int k = int'(STEP_AT_NS); k < int'(RELEASE_AT_NS); k++)
+            if (trace_step[k] < v_low) v_low = trace_step[k];
+        settling_ns = last_outside(STEP_AT_NS, RELEASE_AT_NS, v_heavy, SETTLING_BAND) - STEP_AT_NS;
+
+        // release: highest VOUT above the 2 mA value, and settling to the 20 uA value
+        v_light = mean_between(STEP_END_NS - 2000.0, STEP_END_NS);
+        v_peak = trace_step[int'(RELEASE_AT_NS)];
+        for (int k = int'(RELEASE_AT_NS); k < STEP_POINTS; k++)
+            if (trace_step[k] > v_peak) v_peak = trace_step[k];
+        if (last_outside(STEP_END_NS - 2000.0, STEP_END_NS, v_light, SETTLING_BAND) > STEP_END_NS - 2000.0) begin
+            $display("model_tb: VOUT outside the 5 mV band at the end of the release");
+            $fatal(1);
+        end
+
         $display("undershoot_mv = %.3f", (v_before - v_low) * 1e3);
+        $display("settling_us = %.3f", settling_ns * 1e-3);
+        $display("release_overshoot_mv = %.3f", (v_peak - v_heavy) * 1e3);
+        $display("release_settling_us = %.3f",
+                 (last_outside(RELEASE_AT_NS, STEP_END_NS, v_light, SETTLING_BAND) - RELEASE_AT_NS) * 1e-3);
     endtask
 
     task automatic run_startup;
         real v_last;
+        real v_peak;
+        real t_reach;
+        real t_back;
 
         dut.set_vout(0.0);
         dut.set_load(LIGHT_A);
         #(STARTUP_RESET_NS) rst_n = 1'b1;
 
         v_last = vout;
-        while ($realtime < STARTUP_END_NS) begin
+        v_peak = vout;
+        t_reach = -1.0;
+        t_back = -1.0;
+        while ($realtime < STARTUP_END_NS && (t_back < 0.0 || $realtime < t_back + STARTUP_AFTER_NS)) begin
             #1;
-            if (v_last < VREF_L && vout >= VREF_L) begin
-                $display("startup_us = %.3f", ($realtime - STARTUP_RESET_NS) * 1e-3);
-                return;
-            end
+            if (t_reach < 0.0 && v_last < VREF_L && vout >= VREF_L) t_reach = $realtime;
+            if (t_back < 0.0 && v_peak > VREF && vout < VREF) t_back = $realtime;
+            if (vout > v_peak) v_peak = vout;
             v_last = vout;
         end
-        $display("model_tb: VOUT never reached %.4f V in the start-up run", VREF_L);
-        $fatal(1);
+        if (t_reach < 0.0) begin
+            $display("model_tb: VOUT never reached %.4f V in the start-up run", VREF_L);
+            $fatal(1);
+        end
+        $display("startup_us = %.3f", (t_reach - STARTUP_RESET_NS) * 1e-3);
+        $display("overshoot_mv = %.3f", (v_peak - VREF) * 1e3);
     endtask
 
-    task automatic run_recovery;
-        real t_over;
-        real t_outside;
-        bit  seen_over;
+    // Start-up record: band_us is the time from reset release until VOUT enters VREF +- 15 mV for
+    // good, and record_peak_mv the largest distance from VREF once VOUT has first come back below VREF
+    // after its start-up peak.
+    task automatic run_record;
+        real t_entry;
+        real peak;
+        bit  in_band;
+        bit  above;
+        bit  returned;
 
         dut.set_vout(0.0);
         dut.set_load(LIGHT_A);
         #(STARTUP_RESET_NS) rst_n = 1'b1;
 
-        seen_over = 1'b0;
-        t_over = 0.0;
-        t_outside = 0.0;
-        while ($realtime < RECOVERY_END_NS) begin
+        in_band = 1'b0;
+        above = 1'b0;
+        returned = 1'b0;
+        t_entry = 0.0;
+        peak = 0.0;
+        while ($realtime < RECORD_END_NS) begin
             #10;
-            if (!seen_over && over) begin
-                seen_over = 1'b1;
-                t_over = $realtime;
+            if (vout > VREF + RECORD_BAND || vout < VREF - RECORD_BAND) begin
+                in_band = 1'b0;
+            end else if (!in_band) begin
+                in_band = 1'b1;
+                t_entry = $realtime;
             end
-            if (seen_over && (vout > VREF + RECOVERY_BAND || vout < VREF - RECOVERY_BAND))
-                t_outside = $realtime;
+            if (vout > VREF) above = 1'b1;
+            else if (above) returned = 1'b1;
+            if (returned && vout - VREF > peak) peak = vout - VREF;
+            if (returned && VREF - vout > peak) peak = VREF - vout;
         end
-        if (!seen_over) begin
-            $display("model_tb: no over-voltage event in the recovery run");
+        if (!in_band || RECORD_END_NS - t_entry < RECORD_HOLD_NS) begin
+            $display("model_tb: VOUT not inside the band for the last %.1f us of the record",
+                     RECORD_HOLD_NS * 1e-3);
             $fatal(1);
         end
-        if (RECOVERY_END_NS - t_outside < RECOVERY_HOLD_NS) begin
-            $display("model_tb: VOUT left the band %.1f us before the end of the record",
-                     (RECOVERY_END_NS - t_outside) * 1e-3);
-            $fatal(1);
-        end
-        $display("recovery_us = %.3f", (t_outside - t_over) * 1e-3);
+        $display("band_us = %.3f", (t_entry - STARTUP_RESET_NS) * 1e-3);
+        $display("record_peak_mv = %.3f", peak * 1e3);
     endtask
 
     initial begin
         if (!$value$plusargs("case=%s", which)) begin
-            $display("model_tb: give +case=step, startup or recovery");
+            $display("model_tb: give +case=step, startup or record");
             $fatal(1);
         end
         if (which == "step") run_step();
         else if (which == "startup") run_startup();
-        else if (which == "recovery") run_recovery();
+        else if (which == "record") run_record();
         else begin
             $display("model_tb: unknown case %s", which);
             $fatal(1);
