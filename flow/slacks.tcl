@@ -11,6 +11,7 @@ read_spef -corner fast $results/6_final.spef
 set_propagated_clock [all_clocks]
 
 foreach corner {slow fast} {
+    report_checks -corner $corner -path_delay max -group_path_count 8 -endpoint_path_count 1 -format summary
     report_checks -corner $corner -path_delay max -format full_clock_expanded -digits 3
     report_checks -corner $corner -path_delay min -format full_clock_expanded -digits 3
     puts "slack $corner setup [format %.3f [sta::worst_slack -max -corner $corner]]"

@@ -8,7 +8,8 @@ flow:
 flow-routed:
 	@python3 scripts/flow_routed.py --results $(FLOW_RESULTS) --out $(BUILD)/flow/routed
 
-# One command for the sign-off, which prints the slacks, the violations and the mismatches
+# One command for the sign-off, which prints the slacks, the violations, the mismatches and the
+# unknown outputs of the routed netlist's reset test
 flow-bench:
 	@flow/run.sh
 	@python3 scripts/flow_routed.py --results $(FLOW_RESULTS) --out $(BUILD)/flow/routed

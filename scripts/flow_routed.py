@@ -12,17 +12,16 @@ ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD_NS = 100.0
 FIRST_EDGE_NS = 50.0
-COMPARATOR_DELAY_NS = 7.93
 CHIP_DELAY_NS = 10.0
 SAMPLE_AHEAD_NS = 1.0
 EDGE_NS = 1.0
 VDD = 1.1
 
-INPUTS = ["rst_n", "below", "under", "over", "test_en", "test_code"]
-COMPARATORS = {"below", "under", "over"}
-PORT_ORDER = (["clk", "rst_n", "below", "under", "over", "test_en"]
-              + [f"test_code{bit}" for bit in range(8)]
-              + [f"code{bit}" for bit in range(8)] + ["test_cmp"])
+INPUTS = ["rst_n", "below", "under", "over", "upper", "test_en", "test_code"]
+COMPARATORS = ("below", "under", "over", "upper")
+OUTPUTS = [f"code{bit}" for bit in range(8)] + ["sink", "test_cmp"]
+PORT_ORDER = (["clk", "rst_n", "below", "under", "over", "upper", "test_en"]
+              + [f"test_code{bit}" for bit in range(8)] + OUTPUTS)
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"1'b0": "vss", "1'b1": "vdd"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "COUT", "SUM", "HI", "LO"}
@@ -41,46 +40,82 @@ class RoutedError(Exception):
 def stimulus():
     """One row of inputs per cycle, through the longest paths of the next-code logic."""
     rows = []
-    state = {"rst_n": 0, "below": 0, "under": 0, "over": 0, "test_en": 0, "test_code": 0}
+    state = {"rst_n": 0, "below": 0, "under": 0, "over": 0, "upper": 0, "test_en": 0, "test_code": 0}
 
     def hold(cycles, **changes):
         state.update(changes)
         rows.extend(dict(state) for _ in range(cycles))
 
-    # reset, then -1 at zero once the synchroniser releases
+    # reset with VOUT at 0 V
+    hold(2, below=1, under=1)
+    hold(2, rst_n=1)
+
+    # +8 from 0, then one edge of test mode loading 243 while test_code already moves on
+    hold(1, test_en=1, test_code=243)
+    hold(1, test_en=0)
+    hold(1, test_code=12)
+
+    # +8 into saturation and at 255, then the first exit from under quarters 255 to 63
+    hold(3)
+    hold(1, under=0)
+    hold(1)
+
+    # halving at a downward crossing, upper ignored at two edges, halved again at the third
+    hold(1, below=0, upper=1)
+    hold(1)
+    hold(1, test_en=1, test_code=127)
+    hold(1, test_en=0)
+
+    # test mode turns the sink off and clears the halving history, so upper halves at once
+    hold(1, test_en=1)
+    hold(1, test_en=0)
+
+    # test mode loads 127, +1 carrying through bits 0 to 6, the mean of 129 and 127
+    # carrying into bit 8, and -1 from 128 borrowing through every bit
+    hold(1, upper=0, below=1)
     hold(2)
-    hold(4, rst_n=1)
+    hold(1, below=0)
+    hold(1, test_en=1, test_code=247)
 
-    # +1 from 127, then the crossing with 127: 129 + 127 carries from bit 0 into bit 8,
-    # and -1 from 128 borrows through every bit
-    hold(1, test_en=1, test_code=127, below=1)
-    hold(2, test_en=0)
-    hold(2, below=0)
-
-    # +8 from 127, which carries through bits 3 to 7
-    hold(1, test_en=1, test_code=119)
-    hold(2, test_en=0, under=1, below=1)
-
-    # +8 into saturation from 243, +1 at 255, and the crossing with 243
-    hold(1, test_en=1, test_code=243, under=0)
-    hold(3, test_en=0, under=1)
+    # +8 from 127 at an upward crossing, test mode loads 247, +8 to 255, +1 at 255,
+    # and the mean of 255 and 247
+    hold(1, test_en=0, under=1, below=1)
+    hold(2)
     hold(1, under=0)
     hold(1, below=0)
 
-    # over, -1 at zero, and the means of a cleared register
+    # over turns the sink on, it is held at zero, and the upward crossing releases it,
+    # then the mean of 1 and a cleared register
     hold(1, over=1)
-    hold(2, over=0)
+    hold(1, over=0)
     hold(2, below=1)
     hold(2, below=0)
     return rows
+
+
+def read_comparator_delays(text):
+    """The latest decision time of each comparator in ns, from the constraints."""
+    delays = {}
+    for name, value in re.findall(r"^\s*set\s+comparator_max_ns\((\w+)\)\s+(\S+)\s*$", text, re.M):
+        if name in delays:
+            raise RoutedError(f"the constraints set the delay of {name} twice")
+        try:
+            delays[name] = float(value)
+        except ValueError:
+            raise RoutedError(f"the delay of {name} is '{value}'") from None
+        if not 0 < delays[name] < PERIOD_NS / 2:
+            raise RoutedError(f"the delay of {name} is {value} ns, outside the first half of the cycle")
+    if sorted(delays) != sorted(COMPARATORS):
+        raise RoutedError(f"the constraints give delays for {sorted(delays)}, not {sorted(COMPARATORS)}")
+    return delays
 
 
 def edge_ns(cycle):
     return FIRST_EDGE_NS + PERIOD_NS * cycle
 
 
-def change_ns(cycle, name):
-    return edge_ns(cycle) + (COMPARATOR_DELAY_NS if name in COMPARATORS else CHIP_DELAY_NS)
+def change_ns(cycle, name, delays):
+    return edge_ns(cycle) + (delays[name] if name in COMPARATORS else CHIP_DELAY_NS)
 
 
 def stop_ns(rows):
@@ -110,14 +145,14 @@ def input_bits(rows):
     return bits
 
 
-def write_stimulus_spice(rows):
+def write_stimulus_spice(rows, delays):
     lines = ["* ldo_ctrl stimulus, one row of inputs per cycle", f".csparam tstop={stop_ns(rows) * 1e-9:.6g}"]
     period, first = PERIOD_NS, FIRST_EDGE_NS
     lines.append(f"vclk clk_src 0 pulse(0 {VDD:g} {first - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
                  f"{period / 2 - EDGE_NS:g}n {period:g}n)")
     for name, values in input_bits(rows).items():
         base = "test_code" if name.startswith("test_code") else name
-        points = [(0.0, values[0])] + [(change_ns(cycle, base), value) for cycle, value in enumerate(values)]
+        points = [(0.0, values[0])] + [(change_ns(cycle, base, delays), value) for cycle, value in enumerate(values)]
         lines.append(f"v{name} {name}_src 0 pwl({pwl(points)})")
     return "\n".join(lines) + "\n"
 
@@ -424,34 +459,33 @@ def value_at(times, values, time):
 
 
 def sample_routed(times, values, cycles, vdd=VDD):
-    """code and test_cmp before each rising edge, None where a bit is between 20% and 80% of vdd."""
+    """(code, sink, test_cmp) before each rising edge, None where a bit is between 20% and 80% of vdd."""
     samples = []
     for cycle in range(cycles):
         time = (edge_ns(cycle + 1) - SAMPLE_AHEAD_NS) * 1e-9
-        code, known = 0, True
-        for bit in range(8):
-            level = value_at(times, values[f"code{bit}"], time) / vdd
-            if 0.2 < level < 0.8:
-                known = False
-            code |= (level >= 0.5) << bit
-        level = value_at(times, values["test_cmp"], time) / vdd
-        if 0.2 < level < 0.8:
-            known = False
-        samples.append((code, int(level >= 0.5)) if known else None)
+        levels = {name: value_at(times, values[name], time) / vdd for name in OUTPUTS}
+        if any(0.2 < level < 0.8 for level in levels.values()):
+            samples.append(None)
+            continue
+        bits = {name: int(level >= 0.5) for name, level in levels.items()}
+        code = sum(bits[f"code{bit}"] << bit for bit in range(8))
+        samples.append((code, bits["sink"], bits["test_cmp"]))
     return samples
 
 
 def read_rtl(text, cycles):
     samples = {}
     for line in text.splitlines():
-        found = re.fullmatch(r"sample (\d+) code (\S+) test_cmp (\S+)", line.strip())
+        found = re.fullmatch(r"sample (\d+) code (\S+) sink (\S+) test_cmp (\S+)", line.strip())
         if not found:
             continue
-        cycle, code, test_cmp = found.groups()
-        if not re.fullmatch(r"\d+", code) or test_cmp not in ("0", "1"):
+        cycle, code, sink, test_cmp = found.groups()
+        if int(cycle) in samples:
+            raise RoutedError(f"the RTL run gave sample {cycle} twice")
+        if not re.fullmatch(r"\d+", code) or sink not in ("0", "1") or test_cmp not in ("0", "1"):
             samples[int(cycle)] = None
         else:
-            samples[int(cycle)] = (int(code), int(test_cmp))
+            samples[int(cycle)] = (int(code), int(sink), int(test_cmp))
     if sorted(samples) != list(range(cycles)):
         raise RoutedError(f"the RTL run gave {len(samples)} of {cycles} samples")
     return [samples[cycle] for cycle in range(cycles)]
@@ -474,6 +508,25 @@ def run(argv, log, cwd=None):
         raise RoutedError(f"{Path(argv[0]).name} exited with {result.returncode}, see {log}")
 
 
+def read_reset_log(text):
+    """The count of unknown outputs from a reset test that ran to its last line."""
+    if not re.search(r"^reset test finished$", text, re.M):
+        raise RoutedError("the reset test did not run to its end")
+    counts = re.findall(r"^unknown_outputs = (\d+)$", text, re.M)
+    if len(counts) != 1:
+        raise RoutedError(f"the reset test gave {len(counts)} counts of unknown outputs")
+    return int(counts[0])
+
+
+def reset_test(netlist, cell_models, out):
+    """The gate netlist's reset test of the logic bench, run on the routed netlist."""
+    models = [str(Path(cell_models) / name) for name in ("primitives.v", "sky130_fd_sc_hd.v")]
+    run(["iverilog", "-g2012", "-Wno-timescale", "-s", "ldo_ctrl_reset_tb", "-o", str(out / "reset_tb.vvp"),
+         str(ROOT / "benches/logic/ldo_ctrl_reset_tb.sv"), str(netlist)] + models, out / "reset_compile.log")
+    run(["vvp", "-n", str(out / "reset_tb.vvp")], out / "reset_tb.log")
+    return read_reset_log((out / "reset_tb.log").read_text())
+
+
 def check_ngspice_log(path):
     text = Path(path).read_text(errors="replace")
     for line in text.splitlines():
@@ -485,17 +538,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--results", required=True, help="the flow's results folder")
     parser.add_argument("--out", required=True, help="run folder")
-    parser.add_argument("--cells", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
-    parser.add_argument("--models", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                          "sky130A/libs.tech/combined/continuous/models_fet.spice"))
+    parser.add_argument("--sdc", default=str(ROOT / "flow/constraint.sdc"), help="the flow's constraints")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    parser.add_argument("--cells", default=str(kit / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
+    parser.add_argument("--cell-models", default=str(kit / "libs.ref/sky130_fd_sc_hd/verilog"))
+    parser.add_argument("--models", default=str(kit / "libs.tech/combined/continuous/models_fet.spice"))
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     results = Path(args.results)
 
     try:
+        # Reset of the routed netlist in Icarus
+        unknown = reset_test(results / "6_final.v", args.cell_models, out)
+        print(f"routed_unknown_outputs = {unknown}")
+
         rows = stimulus()
+        delays = read_comparator_delays(Path(args.sdc).read_text())
         top, port_bits, instances = parse_netlist((results / "6_final.v").read_text())
         cells = read_cells(args.cells)
         caps = read_spef_caps((results / "6_final.spef").read_text())
@@ -505,23 +564,23 @@ def main(argv=None):
         (out / "cells.spice").write_text(cell_text)
         models, _ = trim_models(Path(args.models).read_text(), device_sizes(cell_text))
         (out / "models_fet.spice").write_text(models)
-        (out / "stimulus.inc").write_text(write_stimulus_spice(rows))
+        (out / "stimulus.inc").write_text(write_stimulus_spice(rows, delays))
         (out / "stimulus.txt").write_text(write_stimulus_table(rows))
         deck = (ROOT / "benches/routed/routed.sp").read_text()
-        (out / "run.sp").write_text(deck.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
+        (out / "run.sp").write_text(deck.replace("$PDK_ROOT", str(kit.parent)))
 
         # RTL
         run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(out / "rtl.vvp"),
              str(ROOT / "benches/routed/ldo_ctrl_routed_tb.sv"), str(ROOT / "rtl/ldo_ctrl.sv")], out / "iverilog.log")
-        run(["vvp", "-n", str(out / "rtl.vvp"), f"+stimulus={out / 'stimulus.txt'}", f"+cycles={len(rows)}"],
-            out / "rtl.log")
+        run(["vvp", "-n", str(out / "rtl.vvp"), f"+stimulus={out / 'stimulus.txt'}", f"+cycles={len(rows)}"]
+            + [f"+{name}_delay={delays[name]:g}" for name in COMPARATORS], out / "rtl.log")
         rtl = read_rtl((out / "rtl.log").read_text(), len(rows))
 
         # Transistors
         (out / "routed.txt").unlink(missing_ok=True)
         run(["ngspice", "-b", "run.sp"], out / "ngspice.log", cwd=out)
         check_ngspice_log(out / "ngspice.log")
-        times, values = read_waves(out / "routed.txt", [f"code{bit}" for bit in range(8)] + ["test_cmp"])
+        times, values = read_waves(out / "routed.txt", OUTPUTS)
         routed = sample_routed(times, values, len(rows))
         mismatches = compare(rtl, routed)
     except (OSError, RoutedError) as error:

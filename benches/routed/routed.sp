@@ -37,6 +37,7 @@ xin_rst rst_n_src vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_1
 xin_below below_src vss vss vdd vdd below sky130_fd_sc_hd__buf_1
 xin_under under_src vss vss vdd vdd under sky130_fd_sc_hd__buf_1
 xin_over over_src vss vss vdd vdd over sky130_fd_sc_hd__buf_1
+xin_upper upper_src vss vss vdd vdd upper sky130_fd_sc_hd__buf_1
 xin_test test_en_src vss vss vdd vdd test_en sky130_fd_sc_hd__buf_1
 xin_code0 test_code0_src vss vss vdd vdd test_code0 sky130_fd_sc_hd__buf_1
 xin_code1 test_code1_src vss vss vdd vdd test_code1 sky130_fd_sc_hd__buf_1
@@ -47,10 +48,10 @@ xin_code5 test_code5_src vss vss vdd vdd test_code5 sky130_fd_sc_hd__buf_1
 xin_code6 test_code6_src vss vss vdd vdd test_code6 sky130_fd_sc_hd__buf_1
 xin_code7 test_code7_src vss vss vdd vdd test_code7 sky130_fd_sc_hd__buf_1
 
-xdut clk rst_n below under over test_en test_code0 test_code1 test_code2 test_code3 test_code4
-+ test_code5 test_code6 test_code7 code0 code1 code2 code3 code4 code5 code6 code7 test_cmp vdd vss ldo_ctrl
+xdut clk rst_n below under over upper test_en test_code0 test_code1 test_code2 test_code3 test_code4
++ test_code5 test_code6 test_code7 code0 code1 code2 code3 code4 code5 code6 code7 sink test_cmp vdd vss ldo_ctrl
 
-* gate driver loads as in the constraints
+* loads as in the constraints
 cload0 code0 vss 0.1p
 cload1 code1 vss 0.1p
 cload2 code2 vss 0.1p
@@ -59,16 +60,17 @@ cload4 code4 vss 0.1p
 cload5 code5 vss 0.1p
 cload6 code6 vss 0.1p
 cload7 code7 vss 0.1p
+cload_sink sink vss 0.05p
 cload_cmp test_cmp vss 0.02p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(test_cmp)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(sink) v(test_cmp)
 tran 0.1n $&tstop 0 5n
 rusage totiter traniter tranpoints trantime
-wrdata routed.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(test_cmp)
+wrdata routed.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(sink) v(test_cmp)
 .endc
 
 .end
