@@ -9,8 +9,9 @@ set_timing_derate -late 1.05
 
 # Comparator decision times
 # Each maximum is the longest clock-to-output delay of that comparator over the sign-off corners
-# and the crossings (doc/crossings.md). scripts/flow_routed.py reads these four lines too and
-# changes each comparator input of its transistor run at the same delay, so keep one value per line.
+# and the crossings ("Corner crossings", section Crossings). scripts/flow_routed.py reads these
+# four lines too and changes each comparator input of its transistor run at the same delay, so
+# keep one value per line.
 set comparator_max_ns(below) 7.93
 set comparator_max_ns(under) 7.93
 set comparator_max_ns(over)  8.1

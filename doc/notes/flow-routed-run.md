@@ -1,6 +1,6 @@
 # Flow and routed-netlist run
 
-Four problems were met while the flow and its transistor check were brought up on 2026-12-23. Each was found in a run of flow/run.sh or scripts/flow_routed.py on that day.
+Four problems were met while the flow and its transistor check were brought up on 2026-12-23. Each was found in a run of flow/run.sh or scripts/flow_routed.py on that day. When the controller gained upper, sink and its new cases on 2026-12-24, nothing failed in the flow or in the checks, and only the run time of the transistor check grew (last section).
 
 ## Setup slack of the chip's inputs
 
@@ -33,3 +33,11 @@ Four problems were met while the flow and its transistor check were brought up o
 **Cause.** Each kit MOS device is a subcircuit that carries its own copy of every bin of its model, 48 for nfet_01v8. With about 3,000 devices the expanded deck held 499,716 lines, and the expansion time grows faster than the device count (8 ms per device for 800 devices, 39 ms for 3,000).
 
 **Fix.** scripts/flow_routed.py writes a copy of the kit's models_fet.spice beside the deck in which the nfet_01v8 and pfet_01v8_hvt subcircuits keep only the bins that some device of the netlist selects (bins are kept on both sides of an edge). The other devices and all parameters are untouched. Expansion and parsing then took 11 s. A 400 ns run of the routed netlist gave the same 245 points with exactly the same values of code and test_cmp with the trimmed and the full model file. The stimulus was also shortened from 46 to 27 cycles, and the deck uses KLU, which took the transient of the 300 ns run from 13.0 s to 9.5 s.
+
+## Run time with the new cases
+
+**What happened.** The flow bench took 10.6 CPU-minutes on 2026-12-24 (`signoff sim signoff/lovdropreg.toml flow --corner tt -j 1 --out build/runs/flow`), against 6.1 CPU-minutes on 2026-12-23. ngspice's transient took 344 s for 3,653 time points, against 206 s for 2,559 points of the whole ngspice run before.
+
+**Cause.** The stimulus grew from 27 to 34 cycles to run through the halving, the quartering, the sink and test mode behind its synchroniser, and each cycle costs about 100 time points. Each point also costs about 0.095 s against 0.08 s before, because the routed netlist is larger. It holds 356 cells, 39 of them flops and 29 delay cells, after the case table with upper, the halving history, the quartering flag, the sink and the ten flops of the test_en synchroniser and the test_code register were added.
+
+**Fix.** None yet. The stimulus has no idle cycle to spare: the four reset cycles are the least that releases the synchroniser, and every later cycle takes a case of the table or shows the result of one. If the sign-off's CPU budget needs the 4 minutes back, the choice is between fewer paths in the transistor run and a looser tolerance in its deck, and neither was tried.
