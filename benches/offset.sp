@@ -12,7 +12,7 @@ xclkbuf clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 * reference ladder from the chip's top
 vtop_src top_src 0 {vtop}
 rtop top_src vtop 100
-xladder vtop vref vref_l vss ref_ladder
+xladder vtop vref vref_l vref_u vss ref_ladder
 
 * VOUT ramp on the output capacitor, held at vstart until thold
 * The fine pass first holds VOUT vpre lower until tpre. The first evaluation
@@ -30,7 +30,7 @@ cout cout_top 0 100n
 xdut clk vref vout below vdd vss sa_comparator
 xload below vss vss vdd vdd below_x sky130_fd_sc_hd__buf_1
 
-.ic v(vref)={vref_start} v(vref_l)={vtop*13/14} v(vout)={vstart - vpre} v(cout_top)={vstart - vpre}
+.ic v(vref)={vref_start} v(vref_l)={vtop*13/14} v(vref_u)={vtop*121/126} v(vout)={vstart - vpre} v(cout_top)={vstart - vpre}
 + v(below)={vdd} v(xdut.outb)=0
 
 .control

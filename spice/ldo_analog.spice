@@ -5,7 +5,7 @@
 .subckt ldo_analog vin vin_ctrl vss vout vtop clk code0 code1 code2 code3 code4 code5 code6 code7 below under over
 
 * reference taps
-xladder vtop vref vref_l vss ref_ladder
+xladder vtop vref vref_l vref_u vss ref_ladder
 
 * comparators
 * main and low compare the taps against vout; high compares vout against vtop, which is also VREF_H

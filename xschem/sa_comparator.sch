@@ -10,66 +10,66 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=inn}
 C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 700 0 0 {name=M1 L=1 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 700 0 0 {name=M1 L=1 W=64 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 670 0 0 {name=l7 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 80 700 0 0 {name=l8 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 120 700 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=M2 L=1 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=M2 L=1 W=64 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l11 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l12 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {input pair 16/1: 16 um2 each for 1.4 mV of threshold sigma, and W/L 16 keeps it near weak inversion, where its gain makes the latch's mismatch small at the input} -50 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M0 L=0.5 W=0.64 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 870 0 0 {name=l15 sig_type=std_logic lab=tail}
+T {input pair 64/1 in two fingers: 64 um2 each for 0.68 mV of threshold sigma, the fingers share the drain to halve the x node junction} -50 780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M0 L=0.15 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 870 0 0 {name=l15 sig_type=std_logic lab=cut2}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l16 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {tail 0.64/0.5: weak enough that it sets the current and the pair integrates at high gm/Id, strong enough to decide within 10 ns at slow_cold} 380 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 450 0 0 {name=M3 L=0.35 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {tail 1.5/0.15: the weakest switch that still decides within 10 ns at slow_cold with 1 mV on the larger pair} 380 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 450 0 0 {name=M3 L=0.35 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 420 0 0 {name=l19 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 80 450 0 0 {name=l20 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l21 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 450 0 0 {name=M4 L=0.35 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 450 0 0 {name=M4 L=0.35 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 420 0 0 {name=l23 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 480 450 0 0 {name=l24 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 520 480 0 0 {name=l25 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 520 450 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=M5 L=0.35 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=M5 L=0.35 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 170 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l28 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l29 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 200 0 0 {name=M6 L=0.35 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 200 0 0 {name=M6 L=0.35 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l32 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l33 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {nmos latch 4/0.35: 4.6 mV of threshold sigma, about 1 mV at the input behind the pair's gain} 650 450 0 0 0.3 0.3 {}
-T {pmos latch 4/0.35: 9 mV of threshold sigma, 0.2 mV at the input, and wider than 2 um it lowers the nmos latch's share} 650 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {nmos latch 10/0.35: 2.9 mV of threshold sigma, about a quarter of it reaches the input; larger devices load dp and dn and raise that share} 650 450 0 0 0.3 0.3 {}
+T {pmos latch 8/0.35: 6.5 mV of threshold sigma, 0.2 mV at the input} 650 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l36 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -180 230 0 0 {name=l37 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -180 200 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l40 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l41 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 550 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 550 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 520 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -220 550 0 0 {name=l44 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -180 580 0 0 {name=l45 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -180 550 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 550 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 550 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 550 0 0 {name=l48 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 820 580 0 0 {name=l49 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 820 550 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {precharge: minimum devices, 50 ns of reset leaves them ample time} -250 100 0 0 0.3 0.3 {}
+T {precharge 1/0.15: the pair's channel charge must be returned within the 50 ns reset at slow_cold, and minimum devices let a 0.9 V input step during reset set the latch} -250 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mbp0 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l52 sig_type=std_logic lab=dp}
@@ -175,3 +175,14 @@ C {devices/capa.sym} 3120 600 0 0 {name=Cwire_outb m=1 value=1f footprint=1206 d
 C {devices/lab_pin.sym} 3120 570 0 0 {name=l127 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 3120 630 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {estimated wire loads: 10 to 20 um of met1 per net at 0.1 fF/um} 2350 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=Mcut_p L=0.15 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1070 0 0 {name=l200 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l201 sig_type=std_logic lab=dp_n}
+C {devices/lab_pin.sym} 320 1130 0 0 {name=l202 sig_type=std_logic lab=cut1}
+C {devices/lab_pin.sym} 320 1100 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Mcut_n L=0.15 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l204 sig_type=std_logic lab=cut1}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l205 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l206 sig_type=std_logic lab=cut2}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {cut pair 8/0.15: the tail opens once dp_n or dn_n falls, so the input pair stops at its decision overdrive instead of reaching full inversion, which roughly halves the supply current} 380 1150 0 0 0.3 0.3 {}

@@ -21,7 +21,7 @@ xclkbuf clk_src vss vss clk_supply clk_supply clk sky130_fd_sc_hd__clkbuf_4
 * reference ladder from the chip's top
 vtop_src top_src 0 {vtop}
 rtop top_src vtop 100
-xladder vtop vref vref_l vss ref_ladder
+xladder vtop vref vref_l vref_u vss ref_ladder
 
 * One VOUT per comparator, so that all three windows run at once. Each starts 12 mV
 * above its tap for 300 ns (clear first evaluations), holds 3 mV above it, falls at
