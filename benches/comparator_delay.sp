@@ -1,4 +1,4 @@
-* sa_comparator decision delay at 1 mV overdrive and with one input at 0 V, on the ladder taps
+* sa_comparator decision delay at 1 mV overdrive and with one input at 0 V, at the ladder's vref and vref_u
 
 * supplies: the main comparator on its own branch so that its current is read alone
 vsup sup 0 {vdd}
@@ -11,14 +11,19 @@ vss vss 0 0
 vclk clk_src 0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 xclkbuf clk_src vss vss vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_4
 
-* ladder from the chip's top
-vtop_src top_src 0 {vtop}
-rtop top_src vtop 100
-xladder vtop vref vref_l vref_u vss ref_ladder
+* Taps at the ladder's vref (tap 120) and vref_u (tap 121) from stiff sources, because the
+* ladder's kick settles over microseconds and would blur a 1 mV overdrive. The kick bench
+* covers the taps' own kick.
+.param tap_main={vtop*120/126} tap_upper={vtop*121/126}
+vref_src vref_src 0 {tap_main}
+vref_u_src vref_u_src 0 {tap_upper}
+rref vref_src vref 1
+cref vref 0 1n
+rref_u vref_u_src vref_u 1
+cref_u vref_u 0 1n
 
 * VOUT of each comparator changes while clk is low. Main: +1 mV, -1 mV, +1 mV, then 0 V at
 * the fourth edge. Upper: -1 mV, +1 mV, -1 mV, +1 mV, then 0 V at the fifth edge.
-.param tap_main={vtop*120/126} tap_upper={vtop*121/126}
 vmain main_src 0 pwl(0 {tap_main+1m} 110n {tap_main+1m} 111n {tap_main-1m} 210n {tap_main-1m}
 + 211n {tap_main+1m} 310n {tap_main+1m} 311n 0)
 vupper upper_src 0 pwl(0 {tap_upper-1m} 110n {tap_upper-1m} 111n {tap_upper+1m} 210n {tap_upper+1m}
