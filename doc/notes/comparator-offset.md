@@ -55,3 +55,5 @@ Doubling the nmos latch's area raised its gain to the input by 10 to 20%, so its
 The wider pair draws about 60 fC from each input per evaluation. With 160 decoupling devices of 5 by 5 um the vref tap dipped by 1.84 mV at each evaluation (0.71 mV 3 ns after the edge), more than the 1.5 mV the ladder is sized for, so both taps now carry 220. The dip is 1.34 mV and 0.52 mV 3 ns after the edge, and kick_mv over the 30 samples has a mean of -0.06 mV and a sigma of 0.12 mV (0.10 mV and 0.28 mV on the first cut).
 
 The offset bench now runs its coarse pass at the fine pass's 0.5 ns step, and at 0.5 mV per cycle to keep its cost at 1.6 CPU-minutes for 30 samples. The fine pass measures the fall of below (t_below), so a fine pass that does not trip fails the run instead of reporting the end of its window. It also prints the decision time near balance (decision_ns). Over the 30 samples every fine pass tripped between its 15th and 28th evaluation.
+
+The comparator has since been resized for the upper threshold, with a 64 um2 input pair and a tail that opens once the latch has decided. The note on comparator matching for the upper threshold gives the present sizes and figures.
