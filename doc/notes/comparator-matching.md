@@ -30,7 +30,7 @@ benches/comparator_delay.sp now runs a main comparator on a stiff vref (tap 120)
 | decision with VOUT at 0 V (upper) | 5.53 ns | 2.50 ns | 1.33 ns |
 | supply current of one comparator at 10 MHz | 5.02 uA | 4.34 uA | 3.96 uA |
 
-The dc bench at tt with these cells gives error_mv of 0.51 mV (0.72 mV before).
+The dc bench at tt with these cells gives error_mv of 0.51 mV (0.72 mV before). The quiescent bench at tt gives 14.87 uA on vin_ctrl with the three comparators of today's regulator (8.68 uA before), and a fourth comparator will add about 4.3 uA, which leaves the 30 uA limit about 11 uA of margin.
 
 ## What failed on the way
 
