@@ -6,7 +6,7 @@
 + below under over upper
 
 * reference taps
-xladder vtop vref vref_l vss ref_ladder
+xladder vtop vref vref_l vref_u vss ref_ladder
 
 * comparators
 * main and low compare the taps against vout; high and upper compare vout against
