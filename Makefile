@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-LEAVES := ref_ladder sa_comparator gate_driver switch_unit
+LEAVES := ref_ladder sa_comparator gate_driver switch_unit discharge
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists clean test setup main

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["ref_ladder", "sa_comparator", "gate_driver", "switch_unit"]
+LEAVES = ["ref_ladder", "sa_comparator", "gate_driver", "switch_unit", "discharge"]
 
 
 def symbol_pins(cell):
