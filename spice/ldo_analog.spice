@@ -14,6 +14,6 @@ xlow clk vref_l vout under vin_ctrl vss sa_comparator
 xhigh clk vout vtop over vin_ctrl vss sa_comparator
 
 * gate drivers, switch array and vin_ctrl decoupling
-xstage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout power_stage
+xstage code0 code1 code2 code3 code4 code5 code6 code7 sink vin vin_ctrl vss vout power_stage
 
 .ends ldo_analog

@@ -1,6 +1,6 @@
-* lovdropreg power stage: gate drivers, switch array, vin_ctrl decoupling
+* lovdropreg power stage: gate drivers, switch array, discharge sink, vin_ctrl decoupling
 
-.subckt power_stage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout
+.subckt power_stage code0 code1 code2 code3 code4 code5 code6 code7 sink vin vin_ctrl vss vout
 
 * gate drivers, copies per group follow the group's gate load
 * Every gate line of the drawn array runs through all 16 rows, about 0.45 pF of wire
@@ -31,14 +31,19 @@ xdrv7h code7 gate7 vin_ctrl vss gate_driver
 * switch array
 xarray gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 vin vout switch_array
 
-* vin_ctrl decoupling
-* About 10 pF of thin-oxide gate holds vin_ctrl through the drivers' edges against the pin's 1 nH.
-xdecap vss vin_ctrl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=3 m=3
+* discharge sink
+xsink sink vout vin_ctrl vss discharge
 
-* Damping branch, about 100 pF through 5 Ohm of poly. The supply's 1 nH and the 10 pF
-* alone would ring after every clock edge (a peak of 50 at 1.6 GHz), and this branch
-* brings the peak to 1.3.
+* vin_ctrl decoupling
+* Every device is short fingers of 5 um by 2 um. A long channel puts hundreds of ohms in
+* series at these edges, which the quasi-static model does not show, and the first cut's
+* W = L = 20 um devices were worth about 1 pF above 1 GHz (note on the vin_ctrl decoupling).
+* 9.4 pF of thin-oxide gate holds vin_ctrl through the drivers' edges
+xdecap vss vin_ctrl vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=6 m=6
+
+* Damping branch, 94 pF through 5 Ohm of poly. The supply's 1 nH and the 9.4 pF
+* alone would ring after every clock edge with a Q near 50.
 xdamp_res vin_ctrl damp sky130_fd_pr__res_generic_po w=10 l=1
-xdamp_cap vss damp vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=30 m=30
+xdamp_cap vss damp vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=60 m=60
 
 .ends power_stage
