@@ -15,8 +15,9 @@ SUPPLY = 1.1
 
 
 def write(folder, currents, gates=None):
-    """Two columns, as ngspice wrdata writes a vector with no scale."""
-    text = "".join(f" {value:.8e}  {value:.8e}\n" for value in currents)
+    """Code and current, each beside the code as the scale, as wrdata writes them."""
+    text = "".join(f" {code:.8e}  {code:.8e}  {code:.8e}  {value:.8e} \n"
+                   for code, value in enumerate(currents))
     (folder / "array_current.txt").write_text(text)
     write_gates(folder, settled() if gates is None else gates)
 
@@ -140,6 +141,7 @@ def test_reversed_ramp_fails(tmp_path):
 
 
 def test_extra_code_fails(tmp_path):
+    # codes 0 to 256
     write(tmp_path, LEAKAGE + LSB * np.arange(257))
     code, figures = run(tmp_path)
     assert code != 0

@@ -11,12 +11,17 @@ SCRIPT = ROOT / "scripts" / "dnl_stimulus.py"
 VDD = 1.1
 
 
-@pytest.fixture(scope="module")
-def sources(tmp_path_factory):
-    """Each PWL source of the written include as arrays of time and level."""
-    output = tmp_path_factory.mktemp("stimulus") / "dnl_stimulus.inc"
-    subprocess.run([sys.executable, str(SCRIPT), str(output)], check=True)
-    text = output.read_text()
+CARRY = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255)
+
+
+def write(folder, *options):
+    """Each PWL source of the written include as arrays of time and level, and the stop time."""
+    output = folder / "dnl_stimulus.inc"
+    subprocess.run([sys.executable, str(SCRIPT), str(output), *options], check=True)
+    return parse(output.read_text())
+
+
+def parse(text):
     result = {}
     for name, body in re.findall(r"^(v\w+) \S+ 0 pwl\(\n(.*?)\n\+ \)", text, re.M | re.S):
         times, levels = [], []
@@ -27,6 +32,16 @@ def sources(tmp_path_factory):
         result[name] = (np.array(times), np.array(levels))
     stop = float(re.search(r"^\.param tstop=([\d.]+)n$", text, re.M).group(1)) * 1e-9
     return result, stop
+
+
+@pytest.fixture(scope="module")
+def sources(tmp_path_factory):
+    return write(tmp_path_factory.mktemp("stimulus"))
+
+
+@pytest.fixture(scope="module")
+def carry(tmp_path_factory):
+    return write(tmp_path_factory.mktemp("carry"), "--codes", "carry")
 
 
 def level(source, time):
@@ -71,7 +86,7 @@ def test_code_is_steady_at_each_edge(sources):
     names, _ = sources
     edges = rising_edges(names["vclk"])
     for code in range(256):
-        # the controller takes code k at edges[k + 2] and holds it from edges[k + 3]
+        # test_code holds code k at edges[k + 3], from which the code register holds it
         sampled = sum((level(names[f"vtc{bit}"], edges[code + 3]) > VDD / 2) << bit for bit in range(8))
         assert sampled == code
         for bit in range(8):
@@ -88,3 +103,50 @@ def test_code_changes_on_falling_edge(sources):
     assert middles[0] == pytest.approx(edges[3] + 2.5e-9)
     assert level(names["vclk"], middles[0] - 1.0e-9) == VDD
     assert level(names["vclk"], middles[0] + 1.0e-9) == 0
+
+
+def sampled(names, time):
+    return sum((level(names[f"vtc{bit}"], time) > VDD / 2) << bit for bit in range(8))
+
+
+def test_carry_codes_at_each_edge(carry):
+    names, stop = carry
+    edges = rising_edges(names["vclk"])
+    assert len(edges) == 4 + len(CARRY)
+    for index, code in enumerate(CARRY):
+        assert sampled(names, edges[index + 3]) == code
+    assert stop == pytest.approx(edges[-1] + 1e-9)
+
+
+def test_carry_cycle_lengths(carry):
+    names, stop = carry
+    periods = np.diff(rising_edges(names["vclk"]))[3:]
+    long_codes = [code for code, period in zip(CARRY, periods) if period > 20e-9]
+    # 0 starts the sweep, 8 to 128 turn on a group of 8 units or more, and 7, 15 ... 255
+    # turn on several groups at once
+    assert long_codes == [0, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255]
+    assert stop == pytest.approx(4 * 25e-9 + 12 * 25e-9 + 4 * 15e-9 + 1e-9)
+
+
+def test_test_code_delay_moves_test_code_alone(tmp_path):
+    names, stop = write(tmp_path, "--codes", "carry", "--test-code-delay", "1")
+    edges = rising_edges(names["vclk"])
+    assert stop == pytest.approx(461e-9)
+    for index, code in enumerate(CARRY):
+        # a registered test_code holds the value one cycle ahead of the code register
+        assert sampled(names, edges[index + 2]) == code
+        assert sampled(names, edges[index + 3]) == (CARRY[index + 1] if index + 1 < len(CARRY) else code)
+
+
+def test_code_list_option(tmp_path):
+    names, _ = write(tmp_path, "--codes", "0,5,6,255")
+    edges = rising_edges(names["vclk"])
+    assert [sampled(names, edges[index + 3]) for index in range(4)] == [0, 5, 6, 255]
+
+
+@pytest.mark.parametrize("codes", ["1,2,255", "0,2,1,255", "0,7,200", "0,x,255"])
+def test_bad_code_list(tmp_path, codes):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "out.inc"), "--codes", codes],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.inc").exists()
