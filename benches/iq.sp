@@ -9,7 +9,8 @@ iload vout 0 20u
 
 .include pins.inc
 
-.ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21} v(xtop.xana.vref)={vtop*20/21} v(xtop.xana.vref_l)={vtop*13/14}
+.ic v(vout)={vtop*120/126} v(cout_top)={vtop*120/126} v(xtop.xana.vref)={vtop*120/126}
++ v(xtop.xana.vref_l)={vtop*117/126} v(xtop.xana.vref_u)={vtop*121/126}
 
 .control
 set num_threads=1

@@ -7,7 +7,8 @@
 iload vout 0 20u
 
 * vout starts discharged, the ladder taps at their DC values
-.ic v(vout)=0 v(cout_top)=0 v(xana.vref)={vtop*20/21} v(xana.vref_l)={vtop*13/14}
+.ic v(vout)=0 v(cout_top)=0 v(xana.vref)={vtop*120/126} v(xana.vref_l)={vtop*117/126}
++ v(xana.vref_u)={vtop*121/126}
 
 .control
 set num_threads=1

@@ -6,9 +6,6 @@
 .param treset=0.2u tstep=3u trelease=12u
 iload vout 0 pwl(0 20u {tstep} 20u {tstep+100n} 2m {trelease} 2m {trelease+100n} 20u)
 
-* logic threshold of the code bits
-.csparam vhalf={vdd/2}
-
 * VOUT starts at its nominal value and the ladder taps at their operating point
 .ic v(vout)={vtop*20/21} v(cout_top)={vtop*20/21}
 
@@ -16,8 +13,8 @@ iload vout 0 pwl(0 20u {tstep} 20u {tstep+100n} 2m {trelease} 2m {trelease+100n}
 set num_threads=1
 save v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 * The step's settling window ends 9 us after the step, 1.5 times the slowest
-* settling seen (slow_cold), and the release runs 8 us after it.
-tran 10n 20u
+* settling seen (slow_cold), and the release runs 6 us after it.
+tran 10n 18u
 
 * step
 meas tran v_before avg v(vout) from=2u to=3u
@@ -37,36 +34,27 @@ if band_end > 5m
   let settling_us = 1000
 end
 
-* release: peak above the settled 2 mA value, and settling to the 20 uA value
-meas tran v_peak max v(vout) from=12u to=20u
+* release: peak above the settled 2 mA value, and settling back to the 20 uA value
+* The release returns the loop to the state it held before the step, so its final
+* value is VOUT settled at 20 uA before the step. A window at the end of the run
+* would read a rail that still coasts down through the 20 uA load as settled.
+meas tran v_peak max v(vout) from=12u to=18u
 let release_overshoot_mv = (v_peak - v_final) * 1000
-meas tran v_rest avg v(vout) from=18u to=20u
-meas tran v_rest_early avg v(vout) from=18u to=19u
-meas tran v_rest_late avg v(vout) from=19u to=20u
-let release_band = abs(v(vout) - v_rest)
-meas tran release_band_end max release_band from=18u to=20u
-meas tran t_release_out when release_band=5m cross=last from=12u to=20u
+let release_band = abs(v(vout) - v_before)
+meas tran release_band_end max release_band from=16u to=18u
+meas tran t_release_out when release_band=5m cross=last from=12u to=18u
 let release_settling_us = (t_release_out - 12u) * 1e6
 
-* The final value counts only once the rail has stopped moving: the loop must be
-* back in its limit cycle (the code moves in the last 2 us, where a rail that
-* coasts down through the load holds it at 0), the window's two halves must agree
-* within 1 mV, and the last 2 us must stay inside the band.
-let code = (v(code0) gt vhalf) + 2 * (v(code1) gt vhalf) + 4 * (v(code2) gt vhalf) + 8 * (v(code3) gt vhalf)
-+ + 16 * (v(code4) gt vhalf) + 32 * (v(code5) gt vhalf) + 64 * (v(code6) gt vhalf) + 128 * (v(code7) gt vhalf)
-meas tran code_low min code from=18u to=20u
-meas tran code_high max code from=18u to=20u
+* The run must end inside the band, with its last 2 us drifting by less than 1 mV.
+meas tran v_rest_early avg v(vout) from=16u to=17u
+meas tran v_rest_late avg v(vout) from=17u to=18u
 let release_drift_mv = abs(v_rest_late - v_rest_early) * 1000
-if code_high eq code_low
-  echo "step: the code stands still at the end of the release window, so VOUT is coasting"
+if release_band_end > 5m
+  echo "step: VOUT still outside the 5 mV band at the end of the run"
   let release_settling_us = 1000
 end
 if release_drift_mv > 1
   echo "step: VOUT still drifting at the end of the release window"
-  let release_settling_us = 1000
-end
-if release_band_end > 5m
-  echo "step: VOUT still outside the 5 mV band at the end of the run"
   let release_settling_us = 1000
 end
 print undershoot_mv settling_us release_overshoot_mv release_settling_us release_drift_mv

@@ -12,11 +12,11 @@ module model_tb;
     localparam real HEAVY_A = 2e-3;
     localparam real EDGE_NS = 100.0;
 
-    // step: settled at 20 uA, 100 ns edge to 2 mA at 3 us, release back to 20 uA at 12 us
+    // step: settled at 20 uA, 100 ns edge to 2 mA at 3 us, release back to 20 uA at 12 us, end at 18 us
     localparam real STEP_RESET_NS = 200.0;
     localparam real STEP_AT_NS = 3000.0;
     localparam real RELEASE_AT_NS = 12000.0;
-    localparam real STEP_END_NS = 20000.0;
+    localparam real STEP_END_NS = 18000.0;
     localparam real SETTLING_BAND = 5e-3;
 
     // start-up from 0 V, reset released at 1 us, run until 2 us after VOUT first falls back below VREF
@@ -139,8 +139,9 @@ module model_tb;
             if (trace_step[k] < v_low) v_low = trace_step[k];
         settling_ns = last_outside(STEP_AT_NS, RELEASE_AT_NS, v_heavy, SETTLING_BAND) - STEP_AT_NS;
 
-        // release: highest VOUT above the 2 mA value, and settling to the 20 uA value
-        v_light = mean_between(STEP_END_NS - 2000.0, STEP_END_NS);
+        // release: highest VOUT above the 2 mA value, and settling back to the value settled at
+        // 20 uA before the step, which is the state that the release returns to
+        v_light = v_before;
         v_peak = trace_step[int'(RELEASE_AT_NS)];
         for (int k = int'(RELEASE_AT_NS); k < STEP_POINTS; k++)
             if (trace_step[k] > v_peak) v_peak = trace_step[k];
