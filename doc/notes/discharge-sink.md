@@ -45,4 +45,4 @@ The current saturates above about 0.4 V at slow_cold and 0.6 V at fast_hot:
 
 ## Open items
 
-The cell has no layout, so every configuration that simulates power_stage simulates it from its schematic. Inside ldo_analog the sink net is not yet a port, so until the controller drives it the input inverter's gate floats. The regulator's benches then lose their dc operating point (ngspice reports a singular matrix, and gmin and source stepping fail) and start from the transient operating point instead, which in the step bench at tt left the sink off and gave the same undershoot (28.87 mV) and settling (3.77 us) as before. With the net tied to vss through 10 kOhm in a scratch copy of that deck, the operating point converged at once.
+The cell has no layout, so every configuration that simulates power_stage simulates it from its schematic, and the switch_array configuration cannot judge its array_dnl row on layout alone any more (see the note on the carry codes). Inside ldo_analog the sink net is not yet a port, so until the controller drives it the input inverter's gate floats. The regulator's benches then lose their dc operating point (ngspice reports a singular matrix, and gmin and source stepping fail) and start from the transient operating point instead, which in the step bench at tt left the sink off and gave the same undershoot (28.87 mV) and settling (3.77 us) as before. With the net tied to vss through 10 kOhm in a scratch copy of that deck, the operating point converged at once.
