@@ -23,9 +23,9 @@ def main():
             label, separator, path = entry.partition("=")
             if not separator or not label:
                 raise ValueError(f"{entry}: expected LABEL=FILE")
-            currents = read_currents(path)
-            lsb, dnl = linearity(currents)
-            runs.append((label, currents, lsb, dnl))
+            codes, currents = read_currents(path)
+            lsb, lower, _, dnl = linearity(codes, currents)
+            runs.append((label, codes, currents, lsb, lower + 1, dnl))
     except (OSError, ValueError) as error:
         print(f"plot_dnl: {error}", file=sys.stderr)
         return 1
@@ -35,9 +35,9 @@ def main():
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), dpi=100, sharex=True)
-    for label, currents, lsb, dnl in runs:
-        top.plot(currents * 1e3, linewidth=0.8, label=f"{label}, LSB {lsb * 1e6:.1f} uA")
-        bottom.plot(range(1, len(currents)), dnl, linewidth=0.6, label=label)
+    for label, codes, currents, lsb, upper, dnl in runs:
+        top.plot(codes, currents * 1e3, linewidth=0.8, label=f"{label}, LSB {lsb * 1e6:.1f} uA")
+        bottom.plot(upper, dnl, linewidth=0.6, label=label)
         print(f"{label}: lsb_ua = {lsb * 1e6:.3f}, dnl_max_lsb = {abs(dnl).max():.4f}")
     top.set_ylabel("array current (mA)")
     top.set_title(args.title, fontsize=9)

@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def write(path, currents):
-    path.write_text("".join(f" {value:.8e}  {value:.8e}\n" for value in currents))
+    path.write_text("".join(f" {code:.8e}  {code:.8e}  {code:.8e}  {value:.8e}\n" for code, value in enumerate(currents)))
 
 
 def run(tmp_path, *entries):
