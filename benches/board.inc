@@ -8,9 +8,11 @@ lbat bat_l vin 1n
 * ammeter for the controller, comparator and driver supply
 vctrl_meas vin vin_ctrl 0
 
-* reference top from the chip
+* reference top from the chip, through its source resistance (rtop, 1 kOhm at most in
+* the datasheet)
+.param rtop=100
 vtop_src top_src 0 {vtop}
-rtop top_src vtop 100
+rtop top_src vtop {rtop}
 
 * clock through a kit clock buffer
 * The buffer stands for the chip's clock tree, so it has a supply of its own and
