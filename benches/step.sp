@@ -22,6 +22,11 @@ meas tran v_low min v(vout) from=3u to=12u
 meas tran v_final avg v(vout) from=10u to=12u
 let undershoot_mv = (v_before - v_low) * 1000
 
+* peak to peak of the settled 2 mA rail, where an upper comparator that fires in
+* steady state would show
+meas tran heavy_pp pp v(vout) from=10u to=12u
+let heavy_ripple_mv = heavy_pp * 1000
+
 * settling: last exit from the 5 mV band around the final value, before the release
 let band = abs(v(vout) - v_final)
 meas tran band_end max band from=10u to=12u
@@ -57,7 +62,7 @@ if release_drift_mv > 1
   echo "step: VOUT still drifting at the end of the release window"
   let release_settling_us = 1000
 end
-print undershoot_mv settling_us release_overshoot_mv release_settling_us release_drift_mv
+print undershoot_mv settling_us heavy_ripple_mv release_overshoot_mv release_settling_us release_drift_mv
 wrdata step.txt v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 rusage totalcputime
 .endc
