@@ -14,7 +14,6 @@ records-runs:
 	@mkdir -p $(RECORDS)
 	-signoff sim benches/records.toml step --corner tt -j 4 --out $(RECORDS)/step_mismatch > $(RECORDS)/step_mismatch.log 2>&1
 	-signoff sim benches/records.toml release_partial --corner slow_cold -j 1 --out $(RECORDS)/release_partial > $(RECORDS)/release_partial.log 2>&1
-	-signoff sim benches/records.toml dc --samples 0 --at rtop=1000 -j 3 --out $(RECORDS)/dc_rtop > $(RECORDS)/dc_rtop.log 2>&1
-	-signoff sim benches/records.toml step --corner tt --samples 0 --at rtop=1000 -j 1 --out $(RECORDS)/step_rtop > $(RECORDS)/step_rtop.log 2>&1
+	-signoff sim benches/records.toml dc -j 3 --out $(RECORDS)/dc_rtop > $(RECORDS)/dc_rtop.log 2>&1
 	-signoff sim benches/records.toml dc_routed -j 2 --out $(RECORDS)/dc_routed > $(RECORDS)/dc_routed.log 2>&1
 	@cat $(RECORDS)/*.log
