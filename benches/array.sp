@@ -30,7 +30,7 @@ xbuf6 code 0 0 vin_ctrl vin_ctrl bit6 sky130_fd_sc_hd__buf_2
 xbuf7 code 0 0 vin_ctrl vin_ctrl bit7 sky130_fd_sc_hd__buf_2
 
 * gate drivers, array and vin_ctrl decoupling of the analog core
-xstage bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 0 vin vin_ctrl 0 vout power_stage
+xstage bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vin vin_ctrl 0 vout power_stage
 
 .control
 set num_threads=1

@@ -53,7 +53,7 @@ rtc7 tc7_src tc7 1k
 * controller and power stage
 xctrl clk rst_n below under over upper test_en tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
 + code0 code1 code2 code3 code4 code5 code6 code7 sink test_cmp vin_ctrl vss ldo_ctrl_cosim
-xstage code0 code1 code2 code3 code4 code5 code6 code7 sink vin vin_ctrl vss vout power_stage
+xstage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout power_stage
 
 .control
 set num_threads=1

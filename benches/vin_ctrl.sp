@@ -32,14 +32,13 @@ xbuf4 c4_in vss vss vin_ctrl vin_ctrl code4 sky130_fd_sc_hd__buf_2
 xbuf5 c5_in vss vss vin_ctrl vin_ctrl code5 sky130_fd_sc_hd__buf_2
 xbuf6 c6_in vss vss vin_ctrl vin_ctrl code6 sky130_fd_sc_hd__buf_2
 xbuf7 c7_in vss vss vin_ctrl vin_ctrl code7 sky130_fd_sc_hd__buf_2
-rsink sink vss 10k
 
 * output pin held at 0.9 V by a source behind 10 mOhm
 vpin vout vout_board 0
 vhold hold 0 0.9
 rhold hold vout_board 0.01
 
-xstage code0 code1 code2 code3 code4 code5 code6 code7 sink vin vin_ctrl vss vout power_stage
+xstage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout power_stage
 
 .csparam fbb={fbb}
 

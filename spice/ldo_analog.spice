@@ -1,4 +1,4 @@
-* lovdropreg analog core: ladder, comparators and the power stage
+* lovdropreg analog core: ladder, comparators, power stage and discharge sink
 
 .include power_stage.spice
 
@@ -17,6 +17,9 @@ xhigh clk vout vtop over vin_ctrl vss sa_comparator
 xupper clk vout vref_u upper vin_ctrl vss sa_comparator
 
 * gate drivers, switch array and vin_ctrl decoupling
-xstage code0 code1 code2 code3 code4 code5 code6 code7 sink vin vin_ctrl vss vout power_stage
+xstage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout power_stage
+
+* discharge sink, on while the controller holds sink high
+xsink sink vout vin_ctrl vss discharge
 
 .ends ldo_analog

@@ -1,6 +1,6 @@
-* lovdropreg power stage: gate drivers, switch array, discharge sink, vin_ctrl decoupling
+* lovdropreg power stage: gate drivers, switch array, vin_ctrl decoupling
 
-.subckt power_stage code0 code1 code2 code3 code4 code5 code6 code7 sink vin vin_ctrl vss vout
+.subckt power_stage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout
 
 * gate drivers, copies per group follow the group's gate load
 * Every gate line of the drawn array runs through all 16 rows, about 0.45 pF of wire
@@ -30,9 +30,6 @@ xdrv7h code7 gate7 vin_ctrl vss gate_driver
 
 * switch array
 xarray gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 vin vout switch_array
-
-* discharge sink
-xsink sink vout vin_ctrl vss discharge
 
 * vin_ctrl decoupling
 * Every device is short fingers of 5 um by 2 um. A long channel puts hundreds of ohms in

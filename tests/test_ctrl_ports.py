@@ -45,8 +45,9 @@ def test_top_connects_by_position():
 
 
 def test_benches_connect_by_position():
-    for deck in ("loop.inc", "dnl.sp"):
-        nodes = instance_nodes(ROOT / "benches" / deck, "ldo_ctrl_cosim")
+    for deck, subckt in (("loop.inc", "ldo_ctrl_cosim"), ("dnl.inc", "ldo_ctrl_cosim"),
+                         ("routed_loop.inc", "ldo_ctrl")):
+        nodes = instance_nodes(ROOT / "benches" / deck, subckt)
         assert len(nodes) == len(PORTS), deck
         for index, port in enumerate(PORTS):
             if port in ("below", "under", "over", "upper", "sink", "test_cmp"):

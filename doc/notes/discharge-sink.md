@@ -1,6 +1,6 @@
 # Discharge sink
 
-The discharge cell pulls VOUT down when the load falls away faster than the array can follow. It is one nfet_01v8 from vout to vss, with a two-inverter driver inside the cell on vdd (vin_ctrl). The controller's kit output buffer (sky130_fd_sc_hd__buf_2) on vin_ctrl drives en, and sees only the first inverter, about 2 fF of gate. power_stage holds one instance on its sink port.
+The discharge cell pulls VOUT down when the load falls away faster than the array can follow. It is one nfet_01v8 from vout to vss, with a two-inverter driver inside the cell on vdd (vin_ctrl). The controller's kit output buffer (sky130_fd_sc_hd__buf_2) on vin_ctrl drives en, and sees only the first inverter, about 2 fF of gate. ldo_analog holds one instance beside the power stage, with its en on the controller's sink output.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -43,6 +43,6 @@ The current saturates above about 0.4 V at slow_cold and 0.6 V at fast_hot:
 | 0.7 V | 0.961 mA | 1.398 mA | 2.178 mA |
 | 0.945 V | 0.981 mA | 1.433 mA | 2.261 mA |
 
-## Open items
+## Placement
 
-The cell has no layout, so every configuration that simulates power_stage simulates it from its schematic, and the switch_array configuration cannot judge its array_dnl row on layout alone any more (see the note on the carry codes). Inside ldo_analog the sink net is not yet a port, so until the controller drives it the input inverter's gate floats. The regulator's benches then lose their dc operating point (ngspice reports a singular matrix, and gmin and source stepping fail) and start from the transient operating point instead, which in the step bench at tt left the sink off and gave the same undershoot (28.87 mV) and settling (3.77 us) as before. With the net tied to vss through 10 kOhm in a scratch copy of that deck, the operating point converged at once.
+The first cut put the sink inside power_stage, on a new sink port. The dnl bench drives the array through power_stage, so the switch_array configuration then simulated a cell with no layout, and its `signoff run` on 2026-12-24 ended "fail array_dnl: discharge has no layout yet; met on the schematic". The sink now sits in ldo_analog beside power_stage, so the dnl bench holds only drawn cells again, and power_stage keeps its old ports. The cell itself has no layout yet, so every loop bench of the regulator simulates it from its schematic.

@@ -76,4 +76,4 @@ The first run of the unchanged deck stopped before simulating, with "the deck of
 
 ## Open items
 
-The switch_array configuration does not list the discharge cell, which power_stage now holds, so its dnl run stops with "unknown subckt ... discharge". With the cell listed in a copy of that configuration the run goes through, but array_dnl then fails with "discharge has no layout yet; met on the schematic", because the cell has no layout. That configuration needs the cell drawn, or a decision on how to hold it until it is.
+The discharge sink first sat in power_stage, which put a cell without layout into the switch_array configuration's dnl bench. It now sits in ldo_analog (note on the discharge sink), and the dnl decks hold only drawn cells.
