@@ -146,27 +146,37 @@ long-dc: setup
 	signoff sim signoff/lovdropreg.toml dc --samples 0 --at tdc=30u -j 3 --out $(BUILD)/crossings/long_dc \
 		> $(BUILD)/crossings/long_dc.log
 
-# Start-up and the 2 mA step at tt, with plots of VOUT and the code
+# Start-up, the 2 mA step and the release at tt, with plots of VOUT and the code
 PLOTS := doc/plots
+MAIN_RUN := $(BUILD)/main
 main: setup
 	$(MAKE) all
-	signoff sim signoff/lovdropreg.toml startup --corner tt
-	signoff sim signoff/lovdropreg.toml step --corner tt
-	python3 scripts/plot_run.py $(BUILD)/signoff/lovdropreg.sim.startup/spec/startup/tt/startup.txt \
-		$(PLOTS)/startup_tt.png --title "Start-up from 0 V at 20 uA, tt"
-	python3 scripts/plot_run.py $(BUILD)/signoff/lovdropreg.sim.step/spec/step/tt/step.txt \
-		$(PLOTS)/step_tt.png --title "Load step from 20 uA to 2 mA, tt" --zoom 2.9e-6 10e-6
+	signoff sim signoff/lovdropreg.toml startup --corner tt --out $(MAIN_RUN)/startup
+	signoff sim signoff/lovdropreg.toml step --corner tt --out $(MAIN_RUN)/step
+	$(MAKE) run-plots STARTUP_DATA=$(MAIN_RUN)/startup/spec/startup/tt/startup.txt \
+		STEP_DATA=$(MAIN_RUN)/step/spec/step/tt/step.txt
+
+# Start-up, step and release plots of the transistor runs in STARTUP_DATA and STEP_DATA
+.PHONY: run-plots
+run-plots:
+	python3 scripts/plot_run.py $(STARTUP_DATA) $(PLOTS)/startup_tt.png \
+		--title "Start-up from 0 V at 20 uA, tt, extracted array" > /dev/null
+	python3 scripts/plot_run.py $(STEP_DATA) $(PLOTS)/step_tt.png --window 2.5e-6 12e-6 \
+		--title "Load step from 20 uA to 2 mA, tt, extracted array" --zoom 2.9e-6 10e-6 > /dev/null
+	python3 scripts/plot_run.py $(STEP_DATA) $(PLOTS)/release_tt.png --window 11.5e-6 18e-6 \
+		--title "Load release from 2 mA to 20 uA, tt, extracted array" --zoom 11.9e-6 15e-6 > /dev/null
 
 # Parts of the build written in their own files
 include $(wildcard mk/*.mk)
 
-# The datasheet's curves: the model's start-up, and the step and DNL of a sign-off run in SIGNOFF_RUN
+# The datasheet's curves: the model's start-up record, and the start-up, step, release and DNL
+# of a sign-off run in SIGNOFF_RUN
 SIGNOFF_RUN ?= $(BUILD)/signoff
 .PHONY: datasheet-plots
 datasheet-plots: model-trace
-	python3 scripts/plot_model.py $(BUILD)/model/record_trace.txt $(PLOTS)/model_startup_recovery.png --stop 400 \
-		--title "Start-up at 20 uA with its over-voltage recovery, model, typical set"
-	python3 scripts/plot_run.py $(SIGNOFF_RUN)/lovdropreg/spec/step/tt/step.txt $(PLOTS)/step_tt.png \
-		--title "Load step from 20 uA to 2 mA, tt, extracted array" --zoom 2.9e-6 10e-6 > /dev/null
+	python3 scripts/plot_model.py $(BUILD)/model/record_trace.txt $(PLOTS)/model_startup_record.png --stop 60 \
+		--title "Start-up at 20 uA, model, typical set"
+	$(MAKE) run-plots STARTUP_DATA=$(SIGNOFF_RUN)/lovdropreg/spec/startup/tt/startup.txt \
+		STEP_DATA=$(SIGNOFF_RUN)/lovdropreg/spec/step/tt/step.txt
 	python3 scripts/plot_dnl.py $(foreach c,tt slow_cold fast_hot,$(c)=$(SIGNOFF_RUN)/switch_array/spec/dnl/$(c)_vdd_1.1/array_current.txt) \
 		$(PLOTS)/array_dnl.png --title "Code currents and DNL at VIN 1.1 V, extracted array, nominal"

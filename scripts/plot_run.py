@@ -44,6 +44,8 @@ def main():
     parser.add_argument("--threshold", type=float, default=0.6, help="code bit threshold in V")
     parser.add_argument("--zoom", type=float, nargs=2, metavar=("START", "STOP"),
                         help="also plot and print the code cycle by cycle in this window (s)")
+    parser.add_argument("--window", type=float, nargs=2, metavar=("START", "STOP"),
+                        help="plot only this part of the run (s)")
     args = parser.parse_args()
 
     try:
@@ -52,6 +54,12 @@ def main():
         print(f"plot_run: {error}", file=sys.stderr)
         return 1
     code = decode(bits, args.threshold)
+    if args.window:
+        keep = (time >= args.window[0]) & (time <= args.window[1])
+        if np.count_nonzero(keep) < 2:
+            print(f"plot_run: the window {args.window[0]:g} s to {args.window[1]:g} s holds no run", file=sys.stderr)
+            return 1
+        time, vout, code = time[keep], vout[keep], code[keep]
 
     import matplotlib
     matplotlib.use("Agg")
@@ -61,7 +69,7 @@ def main():
     figure, axes = plt.subplots(rows, 1, figsize=(7, 2.2 * rows + 0.5), dpi=100)
     top, bottom = axes[0], axes[1]
     top.plot(time * 1e6, vout * 1e3, linewidth=0.8)
-    for level, label in ((900.0, "VREF"), (877.5, "VREF_L")):
+    for level, label in ((907.5, "VREF_U"), (900.0, "VREF"), (877.5, "VREF_L")):
         top.axhline(level, color="grey", linewidth=0.5, linestyle="--")
         top.text(time[0] * 1e6, level, label, fontsize=7, va="bottom")
     top.set_ylabel("VOUT (mV)")

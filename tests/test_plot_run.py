@@ -72,3 +72,22 @@ def test_codes_per_cycle_takes_the_value_after_each_edge():
     samples, codes = plot_run.codes_per_cycle(time, code, 0, 300e-9)
     assert np.allclose(samples, [95e-9, 195e-9, 295e-9])
     assert list(codes) == [10, 18, 14]
+
+
+def test_window_outside_the_run_fails(tmp_path):
+    write_run(tmp_path / "run.txt", [0, 1, 2, 3])
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run.txt"), str(tmp_path / "run.png"),
+                             "--window", "1e-6", "2e-6"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "run.png").exists()
+
+
+def test_window_inside_the_run_plots(tmp_path):
+    write_run(tmp_path / "run.txt", list(range(20)))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run.txt"), str(tmp_path / "run.png"),
+                             "--window", "0.5e-6", "1.5e-6", "--zoom", "0.5e-6", "1.5e-6"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    # the cycle codes printed for the zoom are those of the window, 5 to 14 at 100 ns a code
+    printed = [int(line.split()[1]) for line in result.stdout.splitlines()[1:]]
+    assert printed[0] == 5 and printed[-1] == 14
