@@ -24,6 +24,7 @@ set num_threads=1
 * and prints no figure.
 if abs(vsel) + abs(fbb) > 0
   echo "dc: vsel and fbb other than 0 are not built"
+  rusage totalcputime
   quit
 end
 save v(vout) v(xana.vref)

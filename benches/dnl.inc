@@ -61,6 +61,7 @@ set num_threads=1
 * Forward body bias is a later part of the design, so a run that asks for it stops here.
 if fbb <> 0
   echo "dnl: forward body bias (fbb) is not built, so this bench prints no figures"
+  rusage totalcputime
   quit
 end
 
