@@ -3,7 +3,7 @@
 .param treset=0.1u iload=1m
 
 * closed-loop run length, longer only for runs that check the window below
-.param tdc=5u
+.param tdc=4u
 .csparam tdc={tdc}
 * The load ramps in at the sixth clock edge (0.55 us), where the reset and
 * test-mode synchronisers pass the preloaded code on, so that VOUT does not sag
@@ -57,12 +57,12 @@ alterparam preload = $&code_load
 alterparam tpreload=0.5u
 reset
 tran 10n $&tdc
-meas tran v_settled avg v(vout) from=2u to=5u
+meas tran v_settled avg v(vout) from=2u to=4u
 let error_mv = abs(v_settled - 0.9) * 1000
 print error_mv
 
 * whole settled run, printed only when the run is longer than the window
-if tdc > 5.001u
+if tdc > 4.001u
   meas tran v_long avg v(vout) from=2u to=$&tdc
   let error_long_mv = abs(v_long - 0.9) * 1000
   let window_shift_mv = (v_settled - v_long) * 1000

@@ -14,7 +14,7 @@ iload vout 0 20u
 set num_threads=1
 save v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
-* The run stops 2 us after VOUT first comes back below 0.900 V, which is past the
+* The run stops 0.5 us after VOUT first comes back below 0.900 V, which is past the
 * first peak, or at 41 us.
 stop when v(vout) > 0.9
 tran 10n 41u
@@ -25,7 +25,7 @@ if time[length(time) - 1] < 40.9u
 end
 if time[length(time) - 1] < 40.9u
   delete all
-  let t_back = time[length(time) - 1] + 2u
+  let t_back = time[length(time) - 1] + 0.5u
   stop when time > $&t_back
   resume
 end

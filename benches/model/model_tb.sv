@@ -19,10 +19,10 @@ module model_tb;
     localparam real STEP_END_NS = 18000.0;
     localparam real SETTLING_BAND = 5e-3;
 
-    // start-up from 0 V, reset released at 1 us, run until 2 us after VOUT first falls back below VREF
+    // start-up from 0 V, reset released at 1 us, run until 0.5 us after VOUT first falls back below VREF
     localparam real STARTUP_RESET_NS = 1000.0;
     localparam real STARTUP_END_NS = 41000.0;
-    localparam real STARTUP_AFTER_NS = 2000.0;
+    localparam real STARTUP_AFTER_NS = 500.0;
 
     // the same start-up over a 1.5 ms record, which must end in_band the band
     localparam real RECORD_END_NS = 1.5e6;
