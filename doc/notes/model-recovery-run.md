@@ -10,4 +10,4 @@ The recovery case measures the time from the first over event of a start-up at 2
 
 ## Fix
 
-Not made yet. The recovery case in benches/model/model_tb.sv has to measure the start-up from another event, for example from VOUT reaching VREF_L, or report the overshoot instead. The model bench also needs tap_upper, offset_upper, delay_upper and the curve_sink points in the parameter file that scripts/model_params.py writes, because the plant's reader now fails on a missing parameter.
+The recovery case is replaced by a start-up record (`+case=record`) of the same 1.5 ms at 20 uA. It prints band_us, the time from reset release until VOUT enters VREF +- 15 mV for good, and record_peak_mv, the largest distance from VREF once VOUT has first come back below VREF after its start-up peak. The start-up case now also prints overshoot_mv, the peak above VREF, and the step case releases the load back to 20 uA at 12 us and prints release_overshoot_mv and release_settling_us, as the transistor benches do. On the plant's typical set (`make model-typical`, 2026-12-24) the record gave band_us = 10.520 and record_peak_mv = 2.853. scripts/model_params.py writes tap_upper, offset_upper and delay_upper from a fourth comparator in benches/model/comparators.sp, and the curve_sink points from benches/model/discharge.sp, a sweep of the discharge cell over the array's VOUT points.
