@@ -8,4 +8,4 @@ A second cut counted the final value only if the code moved in the last 2 us, si
 
 ## Fix
 
-The release returns the loop to the state it held before the step, so the final value is VOUT settled at 20 uA before the step (the mean from 2 us to 3 us that the undershoot also uses). release_settling_us is the last exit from 5 mV around it, and the run must end inside that band, with its last 2 us drifting by less than 1 mV, or the figure is 1000 us. The old design then fails at 45 mV, and the new one at tt settles in 1.07 us. The model bench takes the same reference.
+The release returns the loop to the state it held before the step, so the final value is VOUT settled at 20 uA before the step (the mean from 2 us to 3 us that the undershoot also uses). release_settling_us is the last exit from 5 mV around it, and the run must end inside that band, with its last 2 us drifting by less than 1 mV, or the figure is 1000 us. The old design then fails at 45 mV, and the new one settled in 1.75 us at slow_cold and 0.92 us at fast_hot on the same day. The model bench takes the same reference.
