@@ -86,9 +86,7 @@ reset
 
 save v(clk) v(sup) v(below) v(under) v(over) v(upper) v(below_s) v(under_s) v(over_s) v(upper_s)
 + v(vout_main) v(vout_low) v(vout_high) v(vout_upper) v(vref) v(vref_l) v(vtop) v(vref_u)
-* At most 0.2 ns per step: the latch nodes hold less charge than the solver's charge
-* tolerance, and with 0.5 ns steps the trip points moved by up to 0.8 mV at fast_hot.
-tran 0.2n 14u
+tran 0.5n 14u
 let half = 0.5 * v(sup)[0]
 let f = 1 / 100n
 

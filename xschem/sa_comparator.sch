@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 520 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l34 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l35 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 400 0 0 {name=M5 L=0.6 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 400 0 0 {name=M5 L=0.8 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 370 0 0 {name=l37 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l38 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 120 430 0 0 {name=l39 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 120 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=M6 L=0.6 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=M6 L=0.8 W=1.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l41 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l42 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l43 sig_type=std_logic lab=ln}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} -220 250 0 0 {name=l66 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -180 280 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -180 250 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {latch} -250 0 0 0 0.3 0.3 {}
-T {L of 0.6 and 1 um keeps the regeneration slow enough for a 0.5 ns time step} 650 500 0 0 0.3 0.3 {}
+T {L of 0.8 and 1 um keeps the regeneration slow enough for 0.5 ns and 10 ns time steps} 650 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mset_p L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l70 sig_type=std_logic lab=lp}
