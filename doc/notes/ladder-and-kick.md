@@ -20,19 +20,21 @@ Each tap carries 300 nfet_01v8_lvt gates of 5 by 5 um (about 63 pF) and vtop car
 
 ## Kick residue
 
-benches/kick.sp (outside CI) runs the four comparators on the ladder and four more on stiff copies of the taps at the taps' DC values, with every VOUT rising by 0.03 mV per cycle after a 4 us hold. The residue is the trip point on the ladder less the trip point on the stiff copy, with the resolution of one ramp step (0.03 mV).
+benches/kick.sp (outside CI) runs the four comparators on the ladder and four more on stiff copies of the taps at the taps' DC values, with every VOUT rising by 0.03 mV per cycle after a 4 us hold. The residue is the trip point on the ladder less the trip point on the stiff copy, with the resolution of one ramp step (0.03 mV). With the double-tail comparator (runs of 2026-12-24):
 
 | Corner | vref | vref_l | vtop | vref_u |
 |---|---|---|---|---|
-| tt | -0.36 mV | -0.36 mV | -0.54 mV | -0.03 mV |
-| slow_cold | 0.30 mV | 0.09 mV | -0.36 mV | 0.33 mV |
-| fast_hot | -0.42 mV | -0.54 mV | -0.54 mV | -0.30 mV |
+| tt | -0.18 mV | -0.24 mV | -0.24 mV | -0.15 mV |
+| slow_cold | -0.03 mV | -0.12 mV | -0.21 mV | 0.09 mV |
+| fast_hot | -0.30 mV | -0.33 mV | -0.30 mV | -0.27 mV |
 
-Every residue is under 1 mV. The run at tt takes about 1.5 CPU-minutes.
+Every residue is under 1 mV, and the worst (0.33 mV) is below the StrongARM cell's 0.54 mV. The double tail draws less charge before the decision, because its tail moves by about 0.2 V and the pair stays out of full inversion. Each run takes about 1.5 CPU-minutes.
+
+We tried halving the decoupling (150 gates per tap and 250 on vtop) with this comparator. The kick bench still gave at most 0.54 mV, but the step bench at tt gave a release overshoot of 11.40 mV against 9.58 mV with the full decoupling (both with a latch pmos of 1/0.6). The decoupling therefore stays at 300 and 500 gates.
 
 ## Source impedance of vtop
 
-The over threshold is the VOUT at which the high comparator trips. The kick bench at tt with the source resistance of vtop raised (`--at rtop=...`) gives:
+The over threshold is the VOUT at which the high comparator trips. The kick bench at tt with the StrongARM comparator and the source resistance of vtop raised (`--at rtop=...`) gives the table below. These runs were not repeated with the double-tail comparator, whose over threshold at 100 Ohm is 944.70 mV.
 
 | Source resistance | Over threshold | Shift from 100 Ohm |
 |---|---|---|
