@@ -122,7 +122,7 @@ test: setup
 
 # Corner crossings outside CI, one run folder per bench and crossing (make -j 3 crossings)
 CROSSINGS := slow_hot fast_hot_low fast_cold slow_passives_low fast_passives_high
-CROSSING_BENCHES := step dc array offset comparator_delay
+CROSSING_BENCHES := step dc array offset comparator_delay kick
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(b).$(c).log))
 
 .PHONY: crossings crossing-runs long-dc

@@ -8,17 +8,19 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Comparator decision times
-# Each maximum is the longest clock-to-output delay of that comparator over the sign-off corners
-# and the crossings ("Corner crossings", section Crossings). scripts/flow_routed.py reads these
-# four lines too and changes each comparator input of its transistor run at the same delay, so
-# keep one value per line.
-set comparator_max_ns(below) 7.93
-set comparator_max_ns(under) 7.93
-set comparator_max_ns(over)  8.1
-set comparator_max_ns(upper) 7.93
+# Each maximum is the longest clock-to-output delay of that comparator at 1 mV overdrive or
+# with VOUT at 0 V, over the sign-off corners and the crossings (benches/comparator_delay.sp,
+# the corner crossings document). The longest of each is at slow_cold. scripts/flow_routed.py
+# reads these four lines too and changes each comparator input of its transistor run at the
+# same delay, so keep one value per line.
+set comparator_max_ns(below) 9.59
+set comparator_max_ns(under) 9.62
+set comparator_max_ns(over)  9.62
+set comparator_max_ns(upper) 9.59
 
-# The shortest decision is fast_cold with one input at 0 V. The flow's input buffer is in the
-# timed netlist, so it is not added to either bound.
+# The shortest decision measured is 1.73 ns (fast_cold, VOUT at 0 V). Hold is checked against
+# 1.33 ns, the shortest of the earlier comparator cell, which leaves 0.4 ns of margin. The
+# flow's input buffer is in the timed netlist, so it is not added to either bound.
 set comparator_min_ns 1.33
 
 foreach port {below under over upper} {
