@@ -1,13 +1,11 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from test_dnl import run
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "dnl.py"
 CASES = ROOT / "tests" / "cases"
 CARRY = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255)
 UNIT = 12e-6
@@ -44,16 +42,6 @@ def write_gates(folder, codes):
         values = [code, SUPPLY] + gates
         lines.append("".join(f" {code:.10e}  {value:.10e}" for value in values) + " \n")
     (folder / "gate_sample.txt").write_text("".join(lines))
-
-
-def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
 
 
 def lsb_units(steps):
