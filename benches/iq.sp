@@ -15,8 +15,10 @@ iload vout 0 20u
 .control
 set num_threads=1
 save v(vout) i(vctrl_meas)
-tran 10n 4u
-meas tran i_ctrl avg i(vctrl_meas) from=2u to=4u
+* The window starts 1.5 us in: against 2 us to 4 us of a 4 us run at tt it read
+* 13.11 uA instead of 12.88 uA, high by 1.7%, for a quarter less of the run.
+tran 10n 3u
+meas tran i_ctrl avg i(vctrl_meas) from=1.5u to=3u
 let iq_ua = i_ctrl * 1e6
 print iq_ua
 rusage totalcputime
