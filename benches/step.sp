@@ -4,6 +4,10 @@
 .include loop.inc
 
 .param treset=0.2u tstep=3u trelease=12u
+
+* run length, longer only for runs that follow a slow release to its end
+.param tend=18u
+.csparam tend={tend}
 iload vout 0 pwl(0 20u {tstep} 20u {tstep+100n} 2m {trelease} 2m {trelease+100n} 20u)
 
 * VOUT starts at its nominal value and the ladder taps at their operating point
@@ -14,7 +18,9 @@ set num_threads=1
 save v(vout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 * The step's settling window ends 9 us after the step, 1.5 times the slowest
 * settling seen (slow_cold), and the release runs 6 us after it.
-tran 10n 18u
+tran 10n $&tend
+let t_last = tend - 2u
+let t_half = tend - 1u
 
 * step
 meas tran v_before avg v(vout) from=2u to=3u
@@ -43,16 +49,16 @@ end
 * The release returns the loop to the state it held before the step, so its final
 * value is VOUT settled at 20 uA before the step. A window at the end of the run
 * would read a rail that still coasts down through the 20 uA load as settled.
-meas tran v_peak max v(vout) from=12u to=18u
+meas tran v_peak max v(vout) from=12u to=$&tend
 let release_overshoot_mv = (v_peak - v_final) * 1000
 let release_band = abs(v(vout) - v_before)
-meas tran release_band_end max release_band from=16u to=18u
-meas tran t_release_out when release_band=5m cross=last from=12u to=18u
+meas tran release_band_end max release_band from=$&t_last to=$&tend
+meas tran t_release_out when release_band=5m cross=last from=12u to=$&tend
 let release_settling_us = (t_release_out - 12u) * 1e6
 
 * The run must end inside the band, with its last 2 us drifting by less than 1 mV.
-meas tran v_rest_early avg v(vout) from=16u to=17u
-meas tran v_rest_late avg v(vout) from=17u to=18u
+meas tran v_rest_early avg v(vout) from=$&t_last to=$&t_half
+meas tran v_rest_late avg v(vout) from=$&t_half to=$&tend
 let release_drift_mv = abs(v_rest_late - v_rest_early) * 1000
 if release_band_end > 5m
   echo "step: VOUT still outside the 5 mV band at the end of the run"
