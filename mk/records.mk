@@ -16,4 +16,6 @@ records-runs:
 	-signoff sim benches/records.toml release_partial --corner slow_cold -j 1 --out $(RECORDS)/release_partial > $(RECORDS)/release_partial.log 2>&1
 	-signoff sim benches/records.toml dc -j 3 --out $(RECORDS)/dc_rtop > $(RECORDS)/dc_rtop.log 2>&1
 	-signoff sim benches/records.toml dc_routed -j 2 --out $(RECORDS)/dc_routed > $(RECORDS)/dc_routed.log 2>&1
+	-signoff sim benches/records.toml comparator_delay -j 3 --out $(RECORDS)/comparator_delay > $(RECORDS)/comparator_delay.log 2>&1
+	-signoff sim benches/records.toml kick -j 3 --out $(RECORDS)/kick > $(RECORDS)/kick.log 2>&1
 	@cat $(RECORDS)/*.log
