@@ -32,6 +32,7 @@ let code_heavy = floor(128 * 2m / i_half + 0.5)
 if code_heavy > 255
   let code_heavy = 255
 end
+print code_heavy
 meas tran vref_start avg v(xana.vref) from=0.7u to=0.9u
 alterparam vstart = $&vref_start
 
@@ -51,7 +52,7 @@ meas tran v_light avg v(vout) from=8u to=10u
 meas tran code_after avg code from=8u to=10u
 let peak_mv = (v_peak - v_heavy) * 1000
 let dip_mv = (v_heavy - v_dip) * 1000
-print code_heavy code_before code_low code_after peak_mv dip_mv
+print code_before code_low code_after peak_mv dip_mv
 wrdata release_partial.txt v(vout) code
 rusage totalcputime
 .endc
