@@ -75,11 +75,10 @@ set error_mid = "$&error_mid"
 let ripple_mv = ripple * 1000
 set ripple_mv = "$&ripple_mv"
 
-* 2 mA from its estimated code
+* 2 mA from its estimated code, the load ramped in at the sixth edge as at 1 mA.
+* Held from the start it pulled VOUT 11 mV down and the window read the recovery.
 alterparam iload=2m
 alterparam preload = $code_heavy
-alterparam held=1
-alterparam tload=100u
 reset
 tran 10n 4u
 meas tran v_heavy avg v(vout) from=2u to=4u
