@@ -13,9 +13,9 @@ module ldo_plant (
     output real        vout
 );
 
-    // Typical set, typed in from the parameter file of the model bench at tt (signoff sim, bench model,
-    // --corner tt, 2026-12-23). That array is exactly binary, so a leakage and one unit give every
-    // code, and the curves keep every second point of its 22.5 mV sweep.
+    // Typical set, typed in from the parameter file of the model bench at tt (CI run of commit fd2fb0d,
+    // 2026-12-24). That array is exactly binary, so a leakage and one unit give every code, and the
+    // curves keep every second point of its 22.5 mV sweep.
     real vin = 1.2;
     real cap = 100e-9;
     real esr = 0.02;
@@ -23,22 +23,18 @@ module ldo_plant (
     int  substeps = 100;
     real code_delay = 2e-9;
 
-    real tap_main = 0.8999042;
-    real tap_low = 0.8774065;
-    real tap_high = 0.9448994;
-    real offset_main = 0.0518e-3;
-    real offset_low = -0.1475e-3;
-    real offset_high = -0.5484e-3;
-    real delay_main = 3.702e-9;
-    real delay_low = 3.693e-9;
-    real delay_high = 4.157e-9;
-
-    // The upper comparator and the discharge sink have no block runs yet. Until they do, the upper
-    // comparator is estimated as the main one with its tap 7.5 mV higher, and the sink as 1.6 mA at
-    // 0.9 V falling linearly to zero at 0 V.
-    real tap_upper = 0.9074042;
-    real offset_upper = 0.0518e-3;
-    real delay_upper = 3.702e-9;
+    real tap_main = 0.8999047;
+    real tap_low = 0.8774071;
+    real tap_high = 0.9449;
+    real tap_upper = 0.9074039;
+    real offset_main = -0.5476e-3;
+    real offset_low = -0.5480e-3;
+    real offset_high = -0.1479e-3;
+    real offset_upper = -0.3478e-3;
+    real delay_main = 4.495e-9;
+    real delay_low = 4.512e-9;
+    real delay_high = 4.610e-9;
+    real delay_upper = 4.585e-9;
 
     // Array current at VOUT 0.9 V per code, against VOUT at codes 0 and 255, and sink current against VOUT
     localparam int CURVE_POINTS = 128;
@@ -51,7 +47,6 @@ module ldo_plant (
     real vin_ref = 1.2;
     real vin_slope = 4.34304;
 
-    localparam real TYPICAL_SINK_SLOPE = 1.6e-3 / 0.9;
     localparam real TYPICAL_LEAKAGE = 72.1146e-9;
     localparam real TYPICAL_UNIT = 26.98884e-6;
     localparam int  TYPICAL_POINTS = 22;
@@ -64,6 +59,10 @@ module ldo_plant (
         11.09771e-3, 11.01211e-3, 10.91075e-3, 10.78838e-3, 10.63860e-3, 10.45403e-3, 10.22686e-3,
         9.94933e-3, 9.61420e-3, 9.21509e-3, 8.74654e-3, 8.20395e-3, 7.58355e-3, 6.88222e-3,
         6.09745e-3};
+    real typical_sink [0:TYPICAL_POINTS-1] = '{
+        0.0, 0.23342e-3, 0.44300e-3, 0.62917e-3, 0.79234e-3, 0.93288e-3, 1.05108e-3, 1.14713e-3,
+        1.22132e-3, 1.27508e-3, 1.31232e-3, 1.33828e-3, 1.35724e-3, 1.37183e-3, 1.38360e-3, 1.39344e-3,
+        1.40190e-3, 1.40934e-3, 1.41599e-3, 1.42202e-3, 1.42755e-3, 1.43266e-3};
 
     task automatic load_typical;
         for (int c = 0; c < 256; c++) i_code[c] = TYPICAL_LEAKAGE + c * TYPICAL_UNIT;
@@ -72,7 +71,7 @@ module ldo_plant (
             curve_vout[k] = 0.045 * k;
             curve_zero[k] = typical_zero[k];
             curve_full[k] = typical_full[k];
-            curve_sink[k] = TYPICAL_SINK_SLOPE * curve_vout[k];
+            curve_sink[k] = typical_sink[k];
         end
     endtask
 

@@ -24,7 +24,7 @@ module model_tb;
     localparam real STARTUP_END_NS = 41000.0;
     localparam real STARTUP_AFTER_NS = 500.0;
 
-    // the same start-up over a 1.5 ms record, which must end in_band the band
+    // the same start-up over a 1.5 ms record, which must end inside the band
     localparam real RECORD_END_NS = 1.5e6;
     localparam real RECORD_BAND = 15e-3;
     localparam real RECORD_HOLD_NS = 100e3;
@@ -138,6 +138,10 @@ module model_tb;
         for (int k = int'(STEP_AT_NS); k < int'(RELEASE_AT_NS); k++)
             if (trace_step[k] < v_low) v_low = trace_step[k];
         settling_ns = last_outside(STEP_AT_NS, RELEASE_AT_NS, v_heavy, SETTLING_BAND) - STEP_AT_NS;
+
+        // a window that leaves the band has not settled, and reads 1000 us as in benches/step.sp
+        if (last_outside(RELEASE_AT_NS - 2000.0, RELEASE_AT_NS, v_heavy, SETTLING_BAND) > RELEASE_AT_NS - 2000.0)
+            settling_ns = 1e6;
 
         // release: highest VOUT above the 2 mA value, and settling back to the value settled at
         // 20 uA before the step, which is the state that the release returns to
