@@ -3,9 +3,9 @@
 .subckt power_stage code0 code1 code2 code3 code4 code5 code6 code7 vin vin_ctrl vss vout
 
 * gate drivers, copies per group follow the group's gate load
-* Every gate line of the drawn array runs through all 16 rows, about 0.45 pF of wire
-* even for the small groups, so groups 4 and 5 carry one copy more than one per
-* 16 units to keep their edges within 8 ns at slow_cold.
+* Groups 4 and 5 carry one copy more than one per 16 units. The copies were sized
+* when every gate line of the drawn array crossed all 16 rows, and they are kept on
+* the shortened lines, where the slowest edge stays within 8 ns at the crossings.
 xdrv0 code0 gate0 vin_ctrl vss gate_driver
 xdrv1 code1 gate1 vin_ctrl vss gate_driver
 xdrv2 code2 gate2 vin_ctrl vss gate_driver
