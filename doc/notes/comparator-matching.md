@@ -43,20 +43,22 @@ Sensitivity runs (one device's gate offset through a series source, trip point f
 | M5, M6 | 9.94 mV | 0.026 | 0.37 mV |
 | M3, M4 | 7.72 mV | 0.003 | 0.03 mV |
 
-They predict 0.98 mV in all. The sign-off offset bench (`signoff sim signoff/lovdropreg.toml offset --corner tt`, 30 samples at 1.1 V, 2026-12-24) gives an offset_mv sigma of 0.85 mV with a mean of +0.01 mV, against 1.60 mV for the StrongARM cell. kick_mv has a mean of -0.06 mV and a sigma of 0.05 mV, and decision_ns runs from 8.2 ns to 10.3 ns (the bench decides with almost no overdrive). The 30 runs took 3.0 CPU-minutes.
+They predict 0.98 mV in all. The sign-off offset bench (`signoff sim signoff/lovdropreg.toml offset --corner tt`, 30 samples at 1.1 V, 2026-12-24) gives an offset_mv sigma of 0.85 mV with a mean of +0.01 mV, against 1.60 mV for the StrongARM cell. kick_mv has a mean of -0.06 mV and a sigma of 0.05 mV, and decision_ns runs from 8.2 ns to 10.3 ns (the bench decides with almost no overdrive). The 30 runs took 3.0 CPU-minutes. The CI run of commit fd2fb0d gives the same offset_mv, kick_mv and decision_ns figures.
 
-benches/comparator_delay.sp runs a main comparator on a stiff vref (tap 120) and an upper comparator on a stiff vref_u (tap 121), each corner at its own supply:
+benches/comparator_delay.sp runs the four comparators on stiff copies of their taps (117, 120, 121 and 126), each corner at its own supply. The recorded run of 2026-12-24 (`make records`, build/records/comparator_delay.log, with the cell and deck of commit fd2fb0d) gives:
 
 | Figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
-| worst decision at 1 mV overdrive, of the four | 9.31 ns | 4.87 ns | 2.71 ns |
-| decision with VOUT at 0 V (main) | 5.41 ns | 2.92 ns | 1.81 ns |
-| decision with VOUT at 0 V (upper) | 5.81 ns | 3.07 ns | 1.87 ns |
-| supply current of one comparator at 10 MHz | 2.84 uA | 2.72 uA | 2.73 uA |
+| worst decision at 1 mV overdrive, of the four comparators | 9.61 ns | 4.99 ns | 2.77 ns |
+| decision with VOUT at 0 V (main) | 5.68 ns | 2.98 ns | 1.82 ns |
+| decision with VOUT at 0 V (upper) | 6.08 ns | 3.12 ns | 1.89 ns |
+| supply current of one comparator at 10 MHz | 2.84 uA | 2.72 uA | 2.72 uA |
+
+When this note was first written the bench ran only a main and an upper comparator, and it gave 9.31 ns, 4.87 ns and 2.71 ns as the worst decision at 1 mV.
 
 The StrongARM cell decided in 8.49 ns at slow_cold and drew 4.34 uA at tt. The step from 0.9 V to 0 V during reset, which set the StrongARM's latch early before its precharge devices grew, gives no early output here.
 
-The quiescent bench at tt gives 13.43 uA on vin_ctrl with the four comparators. The step bench at tt gives an undershoot of 30.3 mV, a settling time of 3.78 us, a release overshoot of 10.77 mV and a release settling time of 1.17 us (10.80 mV of release overshoot with the StrongARM cell on the same bench). The nominal overshoot barely moves, because the comparators' nominal trip points are where they were. What the new cell changes is the spread: the offset difference between upper and main has a sigma of about 1.2 mV, against 2.3 mV before. The kick residues are in the note on the ladder and its decoupling.
+The quiescent bench at tt gave 13.43 uA on vin_ctrl with the four comparators. Its window has since moved to 1.5 us to 3 us, and the CI run of commit fd2fb0d gives 13.11 uA. The step bench at tt gives an undershoot of 30.3 mV, a settling time of 3.78 us, a release overshoot of 10.77 mV and a release settling time of 1.17 us (10.80 mV of release overshoot with the StrongARM cell on the same bench). The nominal overshoot barely moves, because the comparators' nominal trip points are where they were. What the new cell changes is the spread: the offset difference between upper and main has a sigma of about 1.2 mV, against 2.3 mV before. The kick residues are in the note on the ladder and its decoupling.
 
 ## What failed on the way
 

@@ -21,16 +21,16 @@ With the smaller shares of the other devices the root sum square is 7.7 mV. The 
 
 ## Fix
 
-The pair is now wide and short, and a weak tail sets the current, so the pair integrates near weak inversion. In the same transient the tail stays near 0.32 V, the integration lasts about 1.5 ns, and the difference of xp and xn reaches 11.8 mV. The nmos latch's gain to the input fell from 0.95 to 0.21.
+The second cut made the pair wide and short, with a weak tail that sets the current, so the pair integrates near weak inversion. In the same transient the tail stays near 0.32 V, the integration lasts about 1.5 ns, and the difference of xp and xn reaches 11.8 mV. The nmos latch's gain to the input fell from 0.95 to 0.21.
 
-| Devices | First cut | Now | Reason |
+| Devices | First cut | Second cut | Reason |
 |---|---|---|---|
 | M1, M2 input pair | 4/3 | 16/1 | 1.37 mV of threshold sigma each, W/L 16 for gm/Id |
 | M0 tail | 2/0.15 | 0.64/0.5 | sets the current, and weaker tails miss the 10 ns decision at slow_cold |
 | M3, M4 nmos latch | 2/0.5 | 4/0.35 | 4.6 mV of threshold sigma, 0.95 mV at the input |
 | M5, M6 pmos latch | 2/0.35 | 4/0.35 | 9.2 mV of threshold sigma, 0.18 mV at the input |
 
-The same sensitivity run predicts 2.36 mV: 1.93 mV from the input pair, 1.34 mV from the nmos latch, 0.26 mV from the pmos latch and less than 0.2 mV from every other device. The offset bench gives 2.20 mV over its 30 samples, with a mean offset of +0.39 mV. The comparator_delay bench gives the following, each corner at its own supply.
+The same sensitivity run predicted 2.36 mV for the second cut: 1.93 mV from the input pair, 1.34 mV from the nmos latch, 0.26 mV from the pmos latch and less than 0.2 mV from every other device. The offset bench gave 2.20 mV over its 30 samples, with a mean offset of +0.39 mV, and the comparator_delay bench gave the following, each corner at its own supply.
 
 | Figure | slow_cold | tt | fast_hot |
 |---|---|---|---|
@@ -38,7 +38,7 @@ The same sensitivity run predicts 2.36 mV: 1.93 mV from the input pair, 1.34 mV 
 | decision with one input at 0 V | 5.27 ns | 2.58 ns | 1.47 ns |
 | supply current at 10 MHz | 1.98 uA | 2.16 uA | 2.73 uA |
 
-The input devices grew from 12 to 16 um2 because at 12 um2 the pair alone gives 2.23 mV (1.58 mV times the square root of 2), which leaves 1.1 mV for everything else in 2.5 mV. The cost is supply current. Most of it is the channel charge of the input pair, which the x precharge draws from vdd at every reset, about 0.045 uA per um2 of input gate at 10 MHz and 1.2 V. The comparator therefore takes 2.16 uA at tt and 2.73 uA at fast_hot, over its allotment of 2 uA (the first cut took 1.41 uA and 1.85 uA). The quiescent bench at tt gives 9.08 uA for the whole of vin_ctrl.
+The input devices grew from 12 to 16 um2 because at 12 um2 the pair alone gives 2.23 mV (1.58 mV times the square root of 2), which leaves 1.1 mV for everything else in 2.5 mV. The cost is supply current. Most of it is the channel charge of the input pair, which the x precharge draws from vdd at every reset, about 0.045 uA per um2 of input gate at 10 MHz and 1.2 V. The comparator therefore took 2.16 uA at tt and 2.73 uA at fast_hot, over its allotment of 2 uA (the first cut took 1.41 uA and 1.85 uA). The quiescent bench at tt gave 9.08 uA for the whole of vin_ctrl.
 
 Other variants, all with the latch devices of the first cut:
 
@@ -52,8 +52,8 @@ Other variants, all with the latch devices of the first cut:
 
 Doubling the nmos latch's area raised its gain to the input by 10 to 20%, so its share fell by only 15 to 20%, while its gates load dp and dn and cost delay and current. A regular-threshold nmos latch was worse (gain 0.69 against 0.34 with the strong tail), because xp and xn must fall further before it conducts, and the pair is deeper in triode when it does. Extra capacitance on dp and dn or on the tail did not help. Another 30 fF on each of xp and xn lowered the latch's gain from 0.34 to 0.24 with the strong tail, but it costs 0.7 uA.
 
-The wider pair draws about 60 fC from each input per evaluation. With 160 decoupling devices of 5 by 5 um the vref tap dipped by 1.84 mV at each evaluation (0.71 mV 3 ns after the edge), more than the 1.5 mV the ladder is sized for, so both taps now carry 220. The dip is 1.34 mV and 0.52 mV 3 ns after the edge, and kick_mv over the 30 samples has a mean of -0.06 mV and a sigma of 0.12 mV (0.10 mV and 0.28 mV on the first cut).
+The wider pair draws about 60 fC from each input per evaluation. With 160 decoupling devices of 5 by 5 um the vref tap dipped by 1.84 mV at each evaluation (0.71 mV 3 ns after the edge), more than the 1.5 mV the ladder was sized for, so both taps were given 220. The dip was 1.34 mV and 0.52 mV 3 ns after the edge, and kick_mv over the 30 samples had a mean of -0.06 mV and a sigma of 0.12 mV (0.10 mV and 0.28 mV on the first cut).
 
-The offset bench now runs its coarse pass at the fine pass's 0.5 ns step, and at 0.5 mV per cycle to keep its cost at 1.6 CPU-minutes for 30 samples. The fine pass measures the fall of below (t_below), so a fine pass that does not trip fails the run instead of reporting the end of its window. It also prints the decision time near balance (decision_ns). Over the 30 samples every fine pass tripped between its 15th and 28th evaluation.
+The offset bench now runs its coarse pass at the fine pass's 0.5 ns step, and at 0.5 mV per cycle, which kept its cost at 1.6 CPU-minutes for 30 samples of the second cut. The fine pass measures the fall of below (t_below), so a fine pass that does not trip fails the run instead of reporting the end of its window. It also prints the decision time near balance (decision_ns). Over the 30 samples every fine pass tripped between its 15th and 28th evaluation.
 
-The comparator has since been resized for the upper threshold, with a 64 um2 input pair and a tail that opens once the latch has decided. The note on comparator matching for the upper threshold gives the present sizes and figures.
+The second cut was later replaced for the upper threshold, first by a StrongARM cell with a 64 um2 nfet_01v8_lvt pair and a tail that opens once the latch has decided, and then by the present double-tail comparator with an nfet_01v8 pair of 48/1. The note on comparator matching for the upper threshold gives its sizes and figures. In the CI run of commit fd2fb0d the offset row reads 0.85 mV sigma at tt and 1.1 V, and its 30 samples took 2.9 CPU-minutes. On the present ladder vref, vref_l and vref_u carry 300 decoupling gates each and vtop 500 (note on the reference ladder and its decoupling).

@@ -10,4 +10,6 @@ The bench set both ladder taps and VOUT to their nominal values with `.ic`. The 
 
 ## Fix
 
-The taps now start at the operating point of the ladder itself, and the open-loop run that estimates the code also reads vref (its mean from 0.6 us to 0.8 us). The closed-loop run starts VOUT at that value. The load bench starts the same way. With the fault the dc bench now reads 23.2 mV at tt, and the clean design reads 0.49 mV against 0.99 mV before, because the window no longer holds the taps' own settling (both runs `signoff sim ... dc --corner tt --samples 0`, 2026-12-23, schematic without the estimated wire loads).
+The taps now start at the operating point of the ladder itself, and the open-loop run that estimates the code also reads vref (its mean from 0.6 us to 0.8 us). The closed-loop run starts VOUT at that value. The load bench starts the same way. With the fault the dc bench then read 23.2 mV at tt, and the clean design read 0.49 mV against 0.99 mV before, because the window no longer held the taps' own settling (both runs `signoff sim ... dc --corner tt --samples 0`, 2026-12-23, schematic without the estimated wire loads).
+
+Since then the open-loop run has grown to 0.9 us for the test mode's synchroniser, so vref is now its mean from 0.7 us to 0.9 us, and the window is 2 us to 4 us. The fault moved to the 126-segment ladder (note on the dc fault held down by the upper comparator). In the CI run of commit fd2fb0d the fault check reads 22.2 mV at tt and the clean design 0.41 mV.

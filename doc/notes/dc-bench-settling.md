@@ -12,4 +12,4 @@ From reset the loop needs about 2N cycles to settle to a code N when the load do
 
 ## Fix
 
-The dc and load benches first hold code 128 open loop through the test mode for 0.8 us and take its current from the slope of VOUT on the 100 nF. They then preload the estimated code for the load through the test mode, release the loop and average VOUT after 2 us. Leaving the test mode loads the crossing register with the same code, so the first mean starts from it. In the CI run of commit 5cccf78 the dc run at tt took 1.3 CPU-minutes and gave 0.99 mV.
+The dc and load benches first hold code 128 open loop through the test mode for 0.8 us and take its current from the slope of VOUT on the 100 nF. They then preload the estimated code for the load through the test mode, release the loop and average VOUT after 2 us. Leaving the test mode loads the crossing register with the same code, so the first mean starts from it. In the CI run of commit 5cccf78 the dc run at tt took 1.3 CPU-minutes and gave 0.99 mV. Since the test mode gained its two-flop synchroniser, the open-loop run lasts 0.9 us, the preloaded code reaches the array at the sixth clock edge (0.55 us) and the dc bench's load ramps in at that edge. Its window is now 2 us to 4 us, and the CI run of commit fd2fb0d gives 0.41 mV at tt.

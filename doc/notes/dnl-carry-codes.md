@@ -62,13 +62,15 @@ The run of 2026-12-24 (`make dnl-compare`, on the tree of commit d44637d) gave e
 | 19 | 0.1758 | 128 | 0.1689 | 128 | +0.0069 | 22.374 s | 149.265 s |
 | 20 | 0.0587 | 128 | 0.0676 | 128 | -0.0089 | 24.855 s | 153.718 s |
 
-ngspice took 409 s for the 20 carry sweeps (952 to 1,025 points each) and 3,151 s for the 20 full sweeps (9,907 to 10,315 points each), that is 6.8 and 52.5 CPU-minutes, two runs at a time on a machine shared with other work. The regulator's dnl bench should therefore drop from 43.4 CPU-minutes in the last CI run to about 6.
+ngspice took 409 s for the 20 carry sweeps (952 to 1,025 points each) and 3,151 s for the 20 full sweeps (9,907 to 10,315 points each), that is 6.8 and 52.5 CPU-minutes, two runs at a time on a machine shared with other work. In the CI run of commit fd2fb0d the regulator's dnl bench took 7.0 CPU-minutes for its 22 runs (the 20 samples and the two refused body-bias runs), against 43.4 CPU-minutes for the full sweep before.
+
+The sink has since moved from power_stage to ldo_analog, so the dnl decks hold fewer devices and the samples no longer draw the devices of the table above. In the CI run of commit fd2fb0d the carry sweep on the 20 samples gives every sample monotonic, and the worst is 0.1553 LSB (sample 12, code 128). The full sweep was not run again on these samples.
 
 ## Test mode with test_code registered
 
-The controller will register test_code once more on clk, so that code trails test_code by two rising edges instead of one, and pass test_en through a two-flop synchroniser. TEST_CODE_DELAY in scripts/dnl_stimulus.py holds that extra edge (0 today). At 1 the stimulus moves every test_code change one cycle earlier and leaves the clock and the windows where they are. The four cycles ahead of the first code are enough for the synchroniser, because the code holds 0 from reset until test mode takes over.
+The controller now registers test_code once more on clk, so that code trails test_code by two rising edges instead of one, and passes test_en through a two-flop synchroniser. TEST_CODE_DELAY in scripts/dnl_stimulus.py holds that extra edge, and it is 1. At 1 the stimulus moves every test_code change one cycle earlier and leaves the clock and the windows where they are. The four cycles ahead of the first code are enough for the synchroniser, because the code holds 0 from reset until test mode takes over.
 
-This was checked with a scratch cosimulation library built from a copy of the controller RTL that registers test_code and synchronises test_en in two flops reset by the synchronised reset (nominal carry sweep at tt and 1.1 V, 2026-12-24). With TEST_CODE_DELAY at 1 the codes read back were exactly the sixteen codes and every current was within 0.0075 LSB of today's run (dnl_max_lsb 0.0249 at code 128). With it left at 0 the codes read back ran one cycle late (0, 0, 1, 2 ... 128) and scripts/dnl.py refused them.
+Before the controller changed, this was checked with a scratch cosimulation library built from a copy of the controller RTL that registers test_code and synchronises test_en in two flops reset by the synchronised reset (nominal carry sweep at tt and 1.1 V, 2026-12-24). With TEST_CODE_DELAY at 1 the codes read back were exactly the sixteen codes and every current was within 0.0075 LSB of the run with the old controller (dnl_max_lsb 0.0249 at code 128). With it left at 0 the codes read back ran one cycle late (0, 0, 1, 2 ... 128) and scripts/dnl.py refused them.
 
 ## Forward body bias is refused
 

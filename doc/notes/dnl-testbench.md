@@ -2,7 +2,7 @@
 
 The dnl testbench runs the controller in test mode with the power stage alone: the ldo_ctrl_cosim wrapper with its input and output cells, and power_stage (the gate drivers, the switch array and the vin_ctrl decoupling of the analog core). The ladder and the comparators take no part in the array current, so they are left out, and the controller's below, under, over and upper inputs are tied to vss through 10 kOhm. The sink output is left on its own net. The board is the one of every other testbench: the battery through 0.2 Ohm and 1 nH, with vin and vin_ctrl joined on the board. VOUT is held at 0.9 V by a source behind 10 mOhm with no output capacitor, so the pin current is the array current at every instant.
 
-test_code counts up by one every clock cycle, from PWL sources that scripts/dnl_stimulus.py writes (`make stimulus`). A cycle is 25 ns when its code turns on group 3 or a larger group and 15 ns otherwise (see Two cycle lengths below). The clock is high for 2.5 ns, and every test_code bit changes on its falling edge. The controller registers test_code once before it reaches the code, so code k enters test_code two cycles ahead of its own, is registered at the (k + 3)th rising edge and drives the array from the (k + 4)th, and its current is the mean pin current from 4 ns to 1 ns ahead of the next rising edge. The gates and vin_ctrl are sampled at the start of that window. The deck finds each edge on the clock source itself, so the window follows the stimulus. scripts/dnl.py turns the 256 currents and the gate samples into these figures:
+test_code counts up by one every clock cycle, from PWL sources that scripts/dnl_stimulus.py writes (`make stimulus`). A cycle is 25 ns when its code turns on group 3 or a larger group and 15 ns otherwise (see Two cycle lengths below). The carry sweep also gives 25 ns to its first code and to every code whose edge turns on more than one group. The clock is high for 2.5 ns, and every test_code bit changes on its falling edge. The controller registers test_code once before it reaches the code, so code k enters test_code two cycles ahead of its own, is registered at the (k + 3)th rising edge and drives the array from the (k + 4)th, and its current is the mean pin current from 4 ns to 1 ns ahead of the next rising edge. The gates and vin_ctrl are sampled at the start of that window. The deck finds each edge on the clock source itself, so the window follows the stimulus. scripts/dnl.py turns the currents and the gate samples into these figures. The switch_array configuration sweeps all 256 codes, and the regulator's configuration only the sixteen codes at the carries of the binary groups (note on DNL at the carry codes):
 
 | Figure | Meaning |
 |---|---|
@@ -53,7 +53,7 @@ The last row is from a run made before the driver copies described under Extract
 
 The ngspice time is what `rusage totalcputime` prints, taken while other runs shared the machine, so decks with the same point count took from 82 s to 104 s. The time per point is about 8 ms, and the array's 1,020 transistors take about 85% of it. The gain is small because the 1 ns step limit, not the comparators, sets the point count: a code costs about 20 points of settling at 1 ns and about 20 more in the burst after its clock edge, and at 1 ns steps the comparators added only about 2 points per code. Runs of this circuit with the first version's window (same date and command) differed from the first version at code 128 by 0.31 LSB with a 1.5 ns limit (9,986 points) and by 0.64 LSB with 2 ns (9,256 points), so the limit cannot be relaxed. A 20 ns code period with 0.2 ns clock edges took as many points as 25 ns, because the sharper edges cost what the shorter period saved.
 
-On the extracted array the runs cost more, and the machine's speed moved during the day. The nominal run at tt on the extraction took 156 s at 15:10, three runs at a time, and 213 s alone at 15:55 (11,624 points both times). In the whole sign-off run of the same tree at 15:12 the 20 mismatch samples took 207 s to 360 s each, 96.6 CPU-minutes in all against the plan's 20 (`signoff run signoff/lovdropreg.toml`, 2026-12-23).
+On the extracted array the runs cost more, and the machine's speed moved during the day. The nominal run at tt on the extraction took 156 s at 15:10, three runs at a time, and 213 s alone at 15:55 (11,624 points both times). In the whole sign-off run of the same tree at 15:12 the 20 mismatch samples took 207 s to 360 s each, 96.6 CPU-minutes in all against the plan's 20 (`signoff run signoff/lovdropreg.toml`, 2026-12-23). With the lean netlist, the two cycle lengths and the carry sweep, the regulator's dnl bench took 7.0 CPU-minutes in the CI run of commit fd2fb0d.
 
 Three more ways of cutting points were tried on that nominal run, each from a scratch copy of the deck, two to four runs at a time:
 
@@ -70,7 +70,7 @@ With fewer points the error control takes more Newton iterations and rejects mor
 
 ## Mismatch samples
 
-The 20 samples at tt and 1.1 V (`signoff sim CONFIG dnl --corner tt --at vdd=1.1 -j 2`, schematic, 2026-12-23, with the driver copies) are all monotonic. The worst dnl_max_lsb is 0.235 (sample 19, code 128) against the 0.5 LSB limit, and the worst gate_residue_mv is 0.204 (sample 19). ngspice took 77 s to 101 s per sample and 88 s on average, two runs at a time on a shared machine, and the whole command used 29.3 CPU-minutes of user time.
+The 20 samples at tt and 1.1 V (`signoff sim CONFIG dnl --corner tt --at vdd=1.1 -j 2`, schematic, 2026-12-23, with the driver copies) are all monotonic. The worst dnl_max_lsb is 0.235 (sample 19, code 128) against the 0.5 LSB limit, and the worst gate_residue_mv is 0.204 (sample 19). ngspice took 77 s to 101 s per sample and 88 s on average, two runs at a time on a shared machine, and the whole command used 29.3 CPU-minutes of user time. The sign-off now runs the samples on the carry codes and the extracted array, where the CI run of commit fd2fb0d gives every sample monotonic and a worst dnl_max_lsb of 0.155 (sample 12, code 128). Its samples are other draws than those below, which ran on the schematic array.
 
 | Sample | dnl_max_lsb | Code | monotonic | lsb_ua | leakage_ua | gate_residue_mv | ngspice time | Points |
 |---|---|---|---|---|---|---|---|---|
@@ -120,4 +120,4 @@ The output capacitor stays out, because its charging current after every code st
 
 ## Registered test code
 
-When test_code gained its own register in the controller, the stimulus moved each code one cycle earlier, so that every code still drives the array from the (k + 4)th rising edge and the reading windows stayed where they were. A nominal run after the change (`signoff sim signoff/switch_array.toml dnl --corner tt --samples 0 -j 1`, 2026-12-24, extracted array) gave dnl_max_lsb 0.0266 (code 193), lsb_ua 16.347 and gate_residue_mv 0.102 (code 243, gate7), against 0.027 LSB at tt in the last CI run of the switch_array configuration. Without the move every window would have read the previous code.
+When test_code gained its own register in the controller, the stimulus moved each code one cycle earlier, so that every code still drives the array from the (k + 4)th rising edge and the reading windows stayed where they were. A nominal run after the change (`signoff sim signoff/switch_array.toml dnl --corner tt --samples 0 -j 1`, 2026-12-24, extracted array) gave dnl_max_lsb 0.0266 (code 193), lsb_ua 16.347 and gate_residue_mv 0.102 (code 243, gate7), against 0.027 LSB at tt in the last CI run of the switch_array configuration. Without the move every window would have read the previous code. The CI run of commit fd2fb0d gives array_dnl 0.0277 LSB at tt, 0.0543 at slow_cold and 0.0184 at fast_hot in that configuration.

@@ -40,4 +40,6 @@ Four problems were met while the flow and its transistor check were brought up o
 
 **Cause.** The stimulus grew from 27 to 34 cycles to run through the halving, the quartering, the sink and test mode behind its synchroniser, and each cycle costs about 100 time points. Each point also costs about 0.095 s against 0.08 s before, because the routed netlist is larger. It holds 356 cells, 39 of them flops and 29 delay cells, after the case table with upper, the halving history, the quartering flag, the sink and the ten flops of the test_en synchroniser and the test_code register were added.
 
+With the double-tail comparator's delays in the constraints (9.59 ns to 9.62 ns on the comparator inputs), the CI run of commit fd2fb0d routed 357 cells, 39 of them flops and 30 delay cells, and ngspice's transient took 404 s for 3,736 time points.
+
 **Fix.** None yet. The stimulus has no idle cycle to spare: the four reset cycles are the least that releases the synchroniser, and every later cycle takes a case of the table or shows the result of one. If the sign-off's CPU budget needs the 4 minutes back, the choice is between fewer paths in the transistor run and a looser tolerance in its deck, and neither was tried.

@@ -26,26 +26,26 @@ The clock is 100 ns on clk with a 1 ns transition. After the tree is built the f
 
 | Ports | Max delay | Min delay | Other | Reason |
 |---|---|---|---|---|
-| below, under, upper | 7.93 ns | 1.33 ns | 1 ns transition | the comparators' decision times, see below |
-| over | 8.1 ns | 1.33 ns | 1 ns transition | the high comparator's decision time at slow_cold |
+| below, upper | 9.59 ns | 1.33 ns | 1 ns transition | the main and upper comparators' decision times at slow_cold, see below |
+| under, over | 9.62 ns | 1.33 ns | 1 ns transition | the low and high comparators' decision times at slow_cold |
 | rst_n, test_en, test_code[7:0] | 10 ns | 0 ns | 1 ns transition | the chip's registers on the same clock, a clock-to-output and wiring at slow_cold, and nothing assumed for hold |
 | code[7:0] | 10 ns | 0 ns | 0.1 pF | code7 drives eight gate_driver inputs of about 7 fF each plus the lines to them. A driver edge may take 8 ns at slow_cold and the array current must settle before the next evaluation |
 | sink | 10 ns | 0 ns | 0.05 pF | the small driver gate of the discharge cell (a few fF) and a line of tens of fF to it |
 | test_cmp | 10 ns | 0 ns | 0.02 pF | one input of the chip's test logic |
 
-Each comparator input has its own maximum delay, the longest clock-to-output delay of that comparator over the corners and crossings. The values today are 8.1 ns for the high comparator (over) at slow_cold and 7.93 ns for the other three, the latter at slow_cold with 1 mV overdrive ("Corner crossings", section Crossings). The comparator is being resized, so these four will change. They are set once, in the four `set comparator_max_ns(...)` lines near the top of flow/constraint.sdc, and scripts/flow_routed.py reads the same lines to time its stimulus, so the constraints and the transistor check cannot disagree. The routed check fails when one of the four is missing, given twice or not a number.
+Each comparator input has its own maximum delay, the longest clock-to-output delay of that comparator over the corners and crossings. With the double-tail comparator they are 9.59 ns for below and upper and 9.62 ns for under and over, each at slow_cold with 1 mV overdrive (`make records` and `make crossings`, 2026-12-24). For the earlier cell with the 16/1 input pair (note on the main comparator offset) they were 8.1 ns on over and 7.93 ns on the other three. They are set once, in the four `set comparator_max_ns(...)` lines near the top of flow/constraint.sdc, and scripts/flow_routed.py reads the same lines to time its stimulus, so the constraints and the transistor check cannot disagree. The routed check fails when one of the four is missing, given twice or not a number.
 
-The minimum is 1.33 ns on all four, the decision at fast_cold with one input at 0 V, which is the shortest in the crossings. The kit input buffer is not added to either bound. The flow inserts its own input buffer on every port, so that buffer is in the timed netlist already. The comparator bench loads each comparator with a kit buf_1, which is close to the input buffer that the flow places.
+The minimum is 1.33 ns on all four, the shortest decision of that earlier cell (fast_cold, one input at 0 V). The double-tail cell's shortest is 1.73 ns at the same crossing, so hold is checked with 0.4 ns in hand. The kit input buffer is not added to either bound. The flow inserts its own input buffer on every port, so that buffer is in the timed netlist already. The comparator bench loads each comparator with a kit buf_1, which is close to the input buffer that the flow places.
 
 ## Results
 
-Figures from `signoff sim signoff/lovdropreg.toml flow --corner tt -j 1 --out build/runs/flow` on 2026-12-24, which runs `make -s flow-bench`, with the controller that has upper, sink, the halving, the quartering, the test_en synchroniser and the test_code register. The corner is only a label, because the flow times its own libraries. A run of flow/run.sh and scripts/flow_routed.py by hand the same day printed the same figures. The run met the rows logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_routed and routed_reset.
+Figures from the flow bench of the CI run of commit fd2fb0d (`signoff run signoff/lovdropreg.toml`, which runs `make -s flow-bench`), with the controller that has upper, sink, the halving, the quartering, the test_en synchroniser and the test_code register, and with the comparator delays above. The corner is only a label, because the flow times its own libraries. The run met the rows logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, logic_routed and routed_reset. The earlier run with 7.93 ns and 8.1 ns on the comparator inputs (`signoff sim signoff/lovdropreg.toml flow --corner tt -j 1 --out build/runs/flow`, 2026-12-24) gave 73.501 ns and 81.134 ns of setup slack and 1.982 ns and 0.208 ns of hold slack.
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup_slack_slow_ns | 73.501 | at least 50 in the specification, 70 in our design target |
-| hold_slack_slow_ns | 1.982 | at least 0 |
-| setup_slack_fast_ns | 81.134 | at least 0 |
+| setup_slack_slow_ns | 71.790 | at least 50 in the specification, 70 in our design target |
+| hold_slack_slow_ns | 1.983 | at least 0 |
+| setup_slack_fast_ns | 79.472 | at least 0 |
 | hold_slack_fast_ns | 0.208 | at least 0 |
 | route_violations | 0 | 0 |
 | routed_mismatches | 0 of 34 cycles | 0 |
@@ -57,24 +57,25 @@ The slacks come from flow/slacks.tcl, which reads 6_final.odb, the flow's final 
 
 | Path | Slack |
 |---|---|
-| below to test_cmp | 73.50 ns |
-| below to code[6] | 78.41 ns |
-| below to crossing[5] | 78.84 ns |
-| upper to code[7] | 79.02 ns |
-| code[0] to crossing[5], the slowest register path | 79.37 ns |
-| over to code[7] | 81.82 ns |
+| below to test_cmp | 71.79 ns |
+| below to code[6] | 76.54 ns |
+| below to crossing[6] | 77.19 ns |
+| below to crossing[5] | 77.49 ns |
+| upper to code[7] | 77.91 ns |
 
-The worst path, below to test_cmp, passes the chip on both sides: 7.93 ns outside, the input buffer of below (a clkdlybuf4s25_1 delay cell of 4.0 ns), an and2, the output buffer of test_cmp (also a clkdlybuf4s25_1, 2.6 ns) and 10 ns outside again. The delay cell on below comes from hold repair, because below may change 1.33 ns after the edge and the clock reaches the registers about 1.37 ns after the port at the slow library. The slowest register path is the nine-bit sum of the mean through a full adder and the case multiplexer into the crossing register. The design target of 70 ns is met.
+The report lists the eight worst endpoints only, and all of them start at below or upper, so the slowest register path and the paths from over do not appear in this run. In the earlier run the slowest register path was code[0] to crossing[5] at 79.37 ns and over to code[7] had 81.82 ns.
+
+The worst path, below to test_cmp, passes the chip on both sides: 9.59 ns outside, the input buffer of below (a clkdlybuf4s25_1 delay cell of 4.1 ns), an and2, the output buffer of test_cmp (also a clkdlybuf4s25_1, 2.5 ns) and 10 ns outside again. The delay cell on below comes from hold repair, because below may change 1.33 ns after the edge and the clock reaches the registers about 1.37 ns after the port at the slow library. The slowest register path was the nine-bit sum of the mean through a full adder and the case multiplexer into the crossing register. The design target of 70 ns is met.
 
 Before the new logic the worst path was test_en to test_cmp at 72.19 ns. test_en now passes through the two-flop synchroniser before it reaches test_cmp, so that path starts at a register and is short.
 
 The worst hold slacks are both on the reset synchroniser, reset_sync[0] to reset_sync[1] (1.98 ns at the slow library, 0.21 ns at the fast one), two flops on one clock buffer with nothing between them.
 
-The signoff run took 10.6 CPU-minutes (627 s user, 11 s system) and 9.4 minutes of wall time, with other simulations sharing the machine. In the runs by hand flow/run.sh took 4.3 CPU-minutes and scripts/flow_routed.py 6.4, and in the signoff run ngspice's transient took 344 s for 3,653 time points. That is about 4 CPU-minutes more than before the new logic, and the note on the routed netlist run gives the cause.
+The earlier signoff run took 10.6 CPU-minutes (627 s user, 11 s system) and 9.4 minutes of wall time, with other simulations sharing the machine. In the runs by hand flow/run.sh took 4.3 CPU-minutes and scripts/flow_routed.py 6.4, and in the signoff run ngspice's transient took 344 s for 3,653 time points. That is about 4 CPU-minutes more than before the new logic, and the note on the routed netlist run gives the cause. In the CI run of commit fd2fb0d the transient took 404 s for 3,736 time points (build/flow/routed/ngspice.log), and the CI log gives no CPU time for the flow bench on its own.
 
 ## Reset test of the routed netlist
 
-The logic bench's reset test (benches/logic/ldo_ctrl_reset_tb.sv) is compiled unchanged with 6_final.v and the kit's cell models, as the logic bench does with the project's own synthesis, and its count of unknown outputs is printed as routed_unknown_outputs. The project row routed_reset holds it at 0. The routed netlist adds the clock tree, the port buffers and 29 delay cells (clkdlybuf4s25_1 and clkdlybuf4s50_1, some of them in place of port buffers) to the synthesised one. The flow writes no tap or filler cells into 6_final.v. As a check of the test on this netlist, on 2026-12-24 a copy of 6_final.v whose second test_en synchroniser flop takes x at D gave 9 unknown outputs, and a copy whose code[3] flop has its reset tied off stopped the test with a nonzero code in reset, which fails the bench.
+The logic bench's reset test (benches/logic/ldo_ctrl_reset_tb.sv) is compiled unchanged with 6_final.v and the kit's cell models, as the logic bench does with the project's own synthesis, and its count of unknown outputs is printed as routed_unknown_outputs. The project row routed_reset holds it at 0. The routed netlist adds the clock tree, the port buffers and 30 delay cells in the CI run of commit fd2fb0d (16 clkdlybuf4s25_1 and 14 clkdlybuf4s50_1, some of them in place of port buffers) to the synthesised one. The flow writes no tap or filler cells into 6_final.v. As a check of the test on this netlist, on 2026-12-24 a copy of 6_final.v whose second test_en synchroniser flop takes x at D gave 9 unknown outputs, and a copy whose code[3] flop has its reset tied off stopped the test with a nonzero code in reset, which fails the bench.
 
 ## Routed netlist at slow_cold
 

@@ -1,6 +1,6 @@
 # Reference ladder with four taps and its decoupling
 
-The ladder is 126 equal res_high_po segments, 0.69 um wide and 14.8 um long, about 7.5 kOhm each at tt, so it draws about 1 uA from vtop. Tap k sits k segments above vss, at 0.945 V times k/126, which puts one segment (7.5 mV) between neighbouring taps. The 0.69 um width gives each segment a quarter of the mismatch area of a 0.35 um one of the same resistance, and the offset bench reads a tap sigma of 0.08 mV at vref.
+The ladder is 126 equal res_high_po segments, 0.69 um wide and 14.8 um long, about 7.5 kOhm each at tt, so it draws about 1 uA from vtop. Tap k sits k segments above vss, at 0.945 V times k/126, which puts one segment (7.5 mV) between neighbouring taps. The 0.69 um width gives each segment a quarter of the mismatch area of a 0.35 um one of the same resistance, and the offset bench read a tap sigma of 0.08 mV at vref when this note was first written. In the CI run of commit fd2fb0d the 30 samples give 0.05 mV (vref just before the coarse pass's last evaluation).
 
 | Port | Tap | Voltage at vtop 0.945 V |
 |---|---|---|
@@ -47,4 +47,4 @@ The over threshold stays within 0.5 mV of its value at 100 Ohm up to about 1.2 k
 
 ## What failed on the way
 
-The first size, 60 gates per tap, left more than 1.5 mV at the decision on vref and vtop at tt: the ramp of the kick bench ended before those comparators tripped. With 200 gates per tap the residue was 1.20 mV on vtop at tt, 1.32 mV on vtop at fast_hot and 0.87 mV on vref at slow_cold, so the taps went to 300 and vtop to 500. The larger input pair of the comparator (64 um2 against 16 um2) is the cause, since the charge drawn before the decision grows with the gate area.
+The first size, 60 gates per tap, left more than 1.5 mV at the decision on vref and vtop at tt: the ramp of the kick bench ended before those comparators tripped. With 200 gates per tap the residue was 1.20 mV on vtop at tt, 1.32 mV on vtop at fast_hot and 0.87 mV on vref at slow_cold, so the taps went to 300 and vtop to 500. Those sizes were found with the StrongARM cell, whose larger input pair (64 um2 against 16 um2) was the cause, since the charge drawn before the decision grows with the gate area.

@@ -6,7 +6,7 @@ The logic bench (`make -s logic-bench`) runs two Icarus simulations and prints o
 
 benches/logic/ldo_ctrl_logic_tb.sv holds its own reference of the controller's case table, written from the table and not from the RTL. The reference covers the whole table: over, under, the quartering at the first exit from under after reset, the halving above VREF_U with upper ignored for the two edges after it, the crossings, the single steps, the sink, the clear after 32 cycles at code 0, and test mode behind its synchroniser and test_code register. At every rising edge the reference takes the same comparator decisions and pins as the controller, and at the following falling edge the code, the crossing register, sink and test_cmp are compared with it. After a mismatch the reference takes the controller's state, so each later cycle is judged on its own step.
 
-The plant is model/ldo_plant.sv with its built-in typical set. Its upper comparator and discharge sink are estimates until their block runs exist: the main comparator with its tap 7.5 mV higher, and a sink of 1.6 mA at 0.9 V falling linearly to zero at 0 V.
+The plant is model/ldo_plant.sv with its built-in typical set, which is typed in from the model bench's block runs at tt (doc/model.md, Typical set). Up to commit fd2fb0d the set held estimates for the upper comparator and the discharge sink (the main comparator with its tap 7.5 mV higher, and a sink of 1.6 mA at 0.9 V falling linearly to zero at 0 V), and the comparators' figures of 2026-12-23.
 
 The testbench runs these stretches in a row:
 
@@ -46,25 +46,25 @@ As a check of the test itself, on 2026-12-24 a copy that held rst_n high from th
 
 ## Figures
 
-From `make -s logic-bench` on 2026-12-24, with the plant's typical set:
+From `make -s logic-bench` on 2026-12-24, with the typical set from the block runs (the set of commit fd2fb0d, with the estimates, gave the figures in brackets, and the logic bench of that commit's CI run printed the same):
 
 | Figure | Value |
 |---|---|
-| failures | 0 |
-| unknown_outputs | 0 |
-| start-up, VOUT at VREF_L after reset | 10.5 us |
-| start-up, VOUT above VREF | 8.69 mV at most, no edge with over |
-| reset in a step, VOUT held within 15 mV from | 5.9 us after the step |
-| reset while regulated, VOUT held within 15 mV from | 3.1 us after the step |
-| falling load, VOUT above VREF after its return | 0.14 mV at most |
-| release to 20 uA, VOUT above VREF | 10.44 mV at most (10.70 mV above its settled value), 2 halvings |
-| release to 1 mA, VOUT above VREF | 8.39 mV at most (8.65 mV above its settled value), 1 halving |
+| failures | 0 (0) |
+| unknown_outputs | 0 (0) |
+| start-up, VOUT at VREF_L after reset | 10.5 us (10.5 us) |
+| start-up, VOUT above VREF | 7.97 mV at most, no edge with over (8.69 mV) |
+| reset in a step, VOUT held within 15 mV from | 5.9 us after the step (5.9 us) |
+| reset while regulated, VOUT held within 15 mV from | 3.2 us after the step (3.1 us) |
+| falling load, VOUT above VREF after its return | 0.00 mV at most (0.14 mV) |
+| release to 20 uA, VOUT above VREF | 9.55 mV at most (10.46 mV above its settled value), 2 halvings (10.44 mV, 10.70 mV, 2 halvings) |
+| release to 1 mA, VOUT above VREF | 8.12 mV at most (9.04 mV above its settled value), 1 halving (8.39 mV, 8.65 mV, 1 halving) |
 
 In both releases VOUT never left VREF +- 15 mV. The start-up no longer reaches VREF_H: the quartering at the exit from under takes the code from 255 to 63, and upper catches what is left of the overshoot. The bench took 40 s of CPU, against 12 s before the new runs, and most of it goes to the plant's 100 steps per cycle.
 
 ## Planted and trial slips
 
-Each slip was applied to a copy of rtl/ldo_ctrl.sv under build/ and run through the loop testbench on 2026-12-24, by a script that compiles `benches/logic/ldo_ctrl_logic_tb.sv model/ldo_plant.sv` with the copy in Icarus and reads `failures` from the run. A run that did not reach its last line would have counted as a failed run, and none did.
+Each slip was applied to a copy of rtl/ldo_ctrl.sv under build/ and run through the loop testbench on 2026-12-24, by a script that compiles `benches/logic/ldo_ctrl_logic_tb.sv model/ldo_plant.sv` with the copy in Icarus and reads `failures` from the run. A run that did not reach its last line would have counted as a failed run, and none did. These runs used the typical set of commit fd2fb0d and were not repeated with the present one, except fault_logic, which every sign-off runs.
 
 | Slip | failures |
 |---|---|

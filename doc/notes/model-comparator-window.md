@@ -10,4 +10,4 @@ Each comparator's window is centred on the tap's DC value from an operating poin
 
 ## Fix
 
-The `.ic` of both taps now takes the same DC values as the windows. On the unpatched tree the trip points did not move (main 899.956 mV, low 877.259 mV at tt), and only the delays changed in the third digit. On the patched copy the low comparator trips at 832.1 mV at tt, and the model's undershoot is 67.0 mV.
+The `.ic` of the taps takes the same DC values as the windows (vref, vref_l and vref_u since the deck gained the upper comparator). On the unpatched tree the trip points did not move (main 899.956 mV, low 877.259 mV at tt), and only the delays changed in the third digit. On the patched copy the low comparator tripped at 832.1 mV at tt, and the model's undershoot was 67.0 mV. The planted fault now labels vref_l on tap 111 of the 126-segment ladder, and in the fault check of the CI run of commit fd2fb0d the low comparator trips at 831.9 mV at tt, with a model undershoot of 66.8 mV at tt, 75.8 mV at slow_cold and 36.9 mV at fast_hot.

@@ -24,7 +24,7 @@ We ran a copy of the bench's 1 mA part for 25 us at tt and saved VOUT, the code 
 
 ## Fix
 
-The load bench now ramps the 1 mA load up from 0.3 us to 0.4 us, across the edge where the preloaded code reaches the array, instead of applying it from the start. A first try with the ramp from 0.35 us to 0.45 us left VOUT 0.45 mV high (the code arrived about 50 ns before the load, 50 pC into 100 nF) and started a smaller transient of the same kind. With the ramp centred on the edge the code stays between 33 and 46 from 1 us on at tt. The 1 mA part runs for 12 us, the ripple is taken from 2 us to 12 us, and VOUT, the code bits and the vref tap are saved to load_mid.txt in the run folder. The 20 uA and 2 mA parts and the mean from 2 us to 5 us at 1 mA are measured as before.
+The load bench then ramped the 1 mA load up from 0.3 us to 0.4 us, across the edge where the preloaded code reached the array, instead of applying it from the start. A first try with the ramp from 0.35 us to 0.45 us left VOUT 0.45 mV high (the code arrived about 50 ns before the load, 50 pC into 100 nF) and started a smaller transient of the same kind. With the ramp centred on the edge the code stays between 33 and 46 from 1 us on at tt. The 1 mA part runs for 12 us, the ripple is taken from 2 us to 12 us, and VOUT, the code bits and the vref tap are saved to load_mid.txt in the run folder. The 20 uA and 2 mA parts and the mean from 2 us to 5 us at 1 mA are measured as before. Since the test mode gained its two-flop synchroniser, the preloaded code reaches the array at the sixth clock edge (0.55 us), so the 1 mA ramp now runs from 0.5 us to 0.6 us.
 
 Runs of 2026-12-23, `signoff sim signoff/lovdropreg.toml load -j 3 --out build/crossings/load`, schematics without the estimated wire loads of the array:
 
@@ -40,4 +40,4 @@ The regulation and efficiency figures did not change (error_max_mv 1.23, 0.87 an
 
 As a check, the behavioural loop (the controller's rules, an ideal comparator with one cycle of latency, a linear LSB, 100 nF, 1 mA, the first 2 us dropped) gives 0.36, 0.58 and 1.39 mV over the same window at these three LSBs. The tt figure differs from the 0.6 mV above only because the load is a different fraction of an LSB. With the threshold drawn at random in a 0.1 mV band at every edge and rising 0.32 mV over the window, it gives 0.56, 0.81 and 1.56 mV as the mean of 20 draws (0.39 to 0.69, 0.70 to 0.90 and 1.30 to 1.83 mV). The transistor figures lie in these ranges at tt and fast_hot and just above at slow_cold, so the tap's settling and the decision band account for most of the remaining distance from the ideal loop. The behavioural loop was a short Python model for this study and is not kept in the repository.
 
-The ripple now meets the 2 mV stretch row at every corner. The decision band is the one part that belongs to the design. It costs about 0.1 mV at tt and fast_hot and more at slow_cold, and it would be worth finding before the comparator is drawn.
+The ripple now meets the 2 mV stretch row at every corner. The CI run of commit fd2fb0d, with the double-tail comparator, gives 0.80 mV at tt, 0.77 mV at slow_cold and 1.70 mV at fast_hot. The decision band is the one part that belongs to the design. It costs about 0.1 mV at tt and fast_hot and more at slow_cold, and it would be worth finding before the comparator is drawn.

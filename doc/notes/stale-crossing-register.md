@@ -13,3 +13,5 @@ The crossing register holds the code of the last crossing for as long as no new 
 ## Fix
 
 The controller clears the crossing register once the code has been 0 for 32 consecutive cycles, as an over event does. The clear takes effect at the 32nd rising edge that sees a zero code. A crossing at that same edge still takes the mean with the old value, and every later edge with a zero code clears the register again. With the fix the same testbench keeps VOUT within 0.1 mV of VREF after its return. The code only sits at 0 for that long at light load, where a correct crossing value is a few codes at most, so the clear costs the tracking nothing.
+
+The controller has since gained the upper comparator, whose halving loads the crossing register above VREF_U. In the same testbench VOUT now peaks 8.3 mV above VREF before its return, comes back to VREF 40.7 us after the ramp starts and rises at most 0.095 mV above it afterwards (`make test-rtl` in the CI run of commit fd2fb0d). The clear after 32 cycles at code 0 stays, and the logic bench still reaches it.

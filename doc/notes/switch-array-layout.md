@@ -94,7 +94,7 @@ The lines are now 0.14 um wide on a 0.50 um pitch, with a pad only under each mc
 
 ### What failed
 
-array_dnl still misses its 0.5 LSB at slow_cold, on the schematic (2.04 LSB) and more so on the extraction (9.62 LSB), both with the commit 5cccf78 testbench. The errors sit at the codes where group 5, 6 or 7 turns on (32, 64, 96, 128, 160, 192, 224), and the largest is at 128.
+array_dnl missed its 0.5 LSB at slow_cold, on the schematic (2.04 LSB) and more so on the extraction (9.62 LSB), both with the commit 5cccf78 testbench. The errors sit at the codes where group 5, 6 or 7 turns on (32, 64, 96, 128, 160, 192, 224), and the largest is at 128.
 
 ### Cause
 
@@ -104,4 +104,6 @@ A scratch copy of the power stage with twice the driver copies on groups 4 to 7 
 
 ### Status
 
-Most of the load is the lines themselves, about 0.3 fF per um over some 1,400 um of line for each large group, so a change of layout would gain little. The controller's output and the gate drivers together must settle every group within the sample window at slow_cold with the extracted lines, which is a change to the drive chain or to the testbench timing. Until then array_dnl is met at tt and fast_hot and missed at slow_cold.
+Most of the load is the lines themselves, about 0.3 fF per um over some 1,400 um of line for each large group, so a change of layout would gain little. The controller's output and the gate drivers together must settle every group within the sample window at slow_cold with the extracted lines, which is a change to the drive chain or to the testbench timing.
+
+Both were changed later. power_stage gives group 4 two driver copies and group 5 three (note on gate edges on the extracted array), and the dnl testbench reads each code over the last 4 ns to 1 ns of its cycle, past the tail of the gate's settling (note on the dnl testbench). The CI run of commit fd2fb0d (`signoff run signoff/switch_array.toml`, extracted array) gives array_dnl 0.0277 LSB at tt, 0.0543 at slow_cold and 0.0184 at fast_hot, so the row is met at every corner. The layout itself is unchanged, and the same run gives DRC clean, LVS matching 1,020 devices and 9,005.9 um2.

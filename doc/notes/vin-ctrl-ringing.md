@@ -10,9 +10,9 @@ The first board model fed vin and vin_ctrl through separate bond wires, and vin_
 
 ## Fix
 
-The board now follows the plan's Benches section as written: one path of 0.2 Ohm and 1 nH from the battery to the board, where vin and vin_ctrl are joined, with the ammeter of vin_ctrl between them. ldo_analog gets a damping branch on vin_ctrl, 100 pF of MOS gate through 5 Ohm of poly (res_generic_po), which brings the peak of the supply transfer of the 10 pF alone from 50 to 1.3. The configuration adds klu and sets xtrtol=7, because ngspice otherwise drops trtol to 1 in any deck with XSPICE devices.
+The board now follows the plan's Benches section as written: one path of 0.2 Ohm and 1 nH from the battery to the board, where vin and vin_ctrl are joined, with the ammeter of vin_ctrl between them. ldo_analog got a damping branch on vin_ctrl, 100 pF of MOS gate through 5 Ohm of poly (res_generic_po), which brings the peak of the supply transfer of the 10 pF alone from 50 to 1.3. Both parts now sit in power_stage and are built from 2 um fingers, 9.4 pF on vin_ctrl and 94 pF behind 4.8 Ohm (note on the channel resistance of the vin_ctrl decoupling). The configuration adds klu and sets xtrtol=7, because ngspice otherwise drops trtol to 1 in any deck with XSPICE devices.
 
-Runs of the first 2 us of the step bench at tt with the present comparator, options reltol=1e-3, klu and xtrtol=7:
+Runs of the first 2 us of the step bench at tt with the comparator of commit 5cccf78, options reltol=1e-3, klu and xtrtol=7:
 
 | Supply path | vin_ctrl decoupling | Accepted points | CPU |
 |---|---|---|---|
