@@ -25,3 +25,17 @@ The CI run of commit 55350ed (`.ci/run` on a clean clone, 2026-12-23, 8 cores) p
 The model, logic and flow benches and their two faults came next, and to make room for them the iq bench now averages from 2 us to 4 us and the 2 mA part of the load bench ends at 4 us, each 1 us shorter. The CI run of commit 439bf8f, with every part of the specification built, printed 22.2 minutes of wall time and 122.0 CPU-minutes. Its dnl bench took 36.9 CPU-minutes against 52.6 in the run of 55350ed on an unchanged deck, so the machine's speed still moves by about a third from run to run, and the margin to 150 CPU-minutes is about that much. The next run, of commit 4cc03ca with only documents and plots changed, printed 24.3 minutes and 140.6 CPU-minutes, with the dnl bench at 48.9.
 
 The CI run of commit 23b4fb9, which draws the gate driver and simulates its extraction, printed 21.8 minutes of wall time and 126.0 CPU-minutes, with the dnl bench at 44.5 CPU-minutes of the regulator's 105.5. The run of commit 1264ea1, which only drops a second extraction of the driver, printed 22.9 minutes and 129.0 CPU-minutes, with the dnl bench at 43.4 of the regulator's 106.9.
+
+## The fast way down
+
+The fourth comparator, the release in the step bench and the start-up's run past its first peak added simulated time, and the plan's table for them came out about 10 CPU-minutes over. These cuts were made, each checked on single runs (`signoff sim signoff/lovdropreg.toml BENCH --corner CORNER`, 2026-12-24):
+
+- The dnl bench's mismatch samples sweep the sixteen carry codes (note on the DNL at the carry codes), which took the bench from 43.4 to 7.0 CPU-minutes. The switch_array configuration keeps all 256 codes at its three corners.
+- The dc bench's closed-loop run ends at 4 us with its window from 2 us, where it ran to 5 us. `make long-dc` on the present circuits places the window within 0.43 mV of the 30 us mean at every corner (doc/crossings.md).
+- The quiescent bench runs 3 us with its window from 1.5 us, where it ran 4 us.
+- The start-up bench ends 0.5 us after VOUT first falls back below VREF, which holds the peak, instead of running a fixed length.
+- The release is chained in the step bench after its 2 mA window, so it pays for no settling of its own, and the step bench's length is a parameter (tend, 18 us) for runs that follow a slow release to its end.
+
+Two option changes were tried on the dc bench at tt and rejected. chgtol 1e-13 moved dc_error from 0.72 mV to 1.75 mV, and a step limit of 50 ns moved it to 9.06 mV, both with no change to the circuit.
+
+The CI run of commit fd2fb0d printed 27.5 minutes of wall time on 8 cores and 123.0 CPU-minutes: build 0.2, tests 0.9, the switch_array configuration 8.2 and the regulator's configuration 113.6 CPU-minutes. The benches of the regulator took 90.0 CPU-minutes by ngspice's own times. The wall time is longer than its CPU time would suggest. signoff starts the project's own commands (the model, logic and flow benches) after every deck has started, and the flow bench, which takes about 10 CPU-minutes on one core, ran alone for its last 6 minutes. The next cut of wall time is therefore in the flow bench's transistor run of the routed controller (note on the flow and routed-netlist run).
