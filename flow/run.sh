@@ -17,7 +17,7 @@ mkdir -p "$work/checks"
 cd "$work"
 
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES=2 finish > "$work/checks/flow.log" 2>&1 || {
+    NUM_CORES=4 finish > "$work/checks/flow.log" 2>&1 || {
     tail -20 "$work/checks/flow.log" >&2
     echo "flow: the stock flow failed, see $work/checks/flow.log" >&2
     exit 1

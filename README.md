@@ -213,7 +213,7 @@ Each of these does its own set-up on a fresh machine (Python packages, netlists,
 | `make datasheet-plots` | the datasheet's plots: the model's start-up record and, from the sign-off run in SIGNOFF_RUN (default build/signoff), the start-up, step and release at tt and the array's DNL |
 | `make flow` | ldo_ctrl through the stock OpenROAD flow into build/flow, with its slacks and DRC |
 
-CI (.ci/run) runs `make test`, then `signoff run signoff/switch_array.toml` and `signoff run signoff/lovdropreg.toml` on every corner and sample, and prints the CPU table, its wall and CPU time and signoff/pending.
+CI (.ci/run) runs `make test`, then `signoff run signoff/lovdropreg.toml` and `signoff run -j 3 signoff/switch_array.toml` at the same time on every corner and sample (the array's log is printed after the regulator's), and prints the CPU table, its wall and CPU time and signoff/pending.
 
 ## CPU time
 

@@ -36,6 +36,17 @@ The fourth comparator, the release in the step bench and the start-up's run past
 - The start-up bench ends 0.5 us after VOUT first falls back below VREF, which holds the peak, instead of running a fixed length.
 - The release is chained in the step bench after its 2 mA window, so it pays for no settling of its own, and the step bench's length is a parameter (tend, 18 us) for runs that follow a slow release to its end.
 
-Two option changes were tried on the dc bench at tt and rejected. chgtol 1e-13 moved dc_error from 0.72 mV to 1.75 mV, and a step limit of 50 ns moved it to 9.06 mV, both with no change to the circuit.
+Two option changes were tried on the dc bench at tt, on the earlier StrongARM main comparator, and rejected. chgtol 1e-13 moved dc_error from 0.72 mV to 1.75 mV, and a step limit of 50 ns moved it to 9.06 mV, both with no change to the circuit.
 
 The CI run of commit fd2fb0d printed 27.5 minutes of wall time on 8 cores and 123.0 CPU-minutes: build 0.2, tests 0.9, the switch_array configuration 8.2 and the regulator's configuration 113.6 CPU-minutes. The benches of the regulator took 90.0 CPU-minutes by ngspice's own times. The wall time is longer than its CPU time would suggest. signoff starts the project's own commands (the model, logic and flow benches) after every deck has started, and the flow bench, which takes about 10 CPU-minutes on one core, ran alone for its last 6 minutes. The next cut of wall time is therefore in the flow bench's transistor run of the routed controller (note on the flow and routed-netlist run).
+
+## The machine's speed and the two configurations at once
+
+**What failed.** The CI run of commit 96403f7, which changed only documents after fd2fb0d and the load bench's 2 mA ramp, printed 34.6 minutes of wall time and 168.4 CPU-minutes (build 0.4, tests 1.6, switch_array 14.7, the regulator 151.7), against at most 30 minutes and 150 CPU-minutes. Its benches took 128.9 CPU-minutes against 90.0 in the run of fd2fb0d.
+
+**Cause.** The machine was slower, not the benches. The switch_array configuration's dnl run at tt, an unchanged deck, took 295 s in that run against 163 s in the run of fd2fb0d, and 252 s when it was run again alone at 14:40 the same day. The nominal dc deck at tt, run again alone with signoff's own start-up file, took 84 s at 15:30, and eight copies of it at once took 94 s to 102 s each, so eight runs sharing the machine cost only about 1.2 times one run alone at that hour. The regulator's configuration also started only after the array's had ended (5 minutes), and its flow bench, which signoff starts after every deck has started, ran alone for its last 10 minutes, the stock flow 225 s of it and the routed netlist's transistor run 380 s.
+
+**What was tried.** Looser tolerances in the routed netlist's transistor run, each against the unchanged deck on the same day (3,708 points, 336 s): reltol 2e-3 took 253 s for 2,440 points but changed 5 sampled output levels, so it was rejected; vntol 1e-4 with abstol 1e-10 (331 s) and a 10 ns step limit (333 s) saved too little to take. Setting the first dc run's parameters in the deck instead of by alterparam and reset saved about 1.5 s of a 90 s run with signoff's start-up file and gave the same error_mv (2.2726 mV on mismatch sample 1), so it was not taken either.
+
+**Fix.** .ci/run starts both configurations at once, the array's with three cores (its three long dnl runs), and prints the array's log after the regulator's. The array's runs fill cores that the regulator leaves idle while its flow bench runs alone. flow/run.sh gives the stock flow four threads instead of two, for pin access and routing. Run alone with four threads (`flow/run.sh`, 2026-12-24), the flow took 163 s, global routing 20 s at 311% of one core and detailed routing 78 s at 155%, against 225 s, 41 s at 192% and 109 s at 134% in the CI run of 96403f7 with two threads; the machine's speed differs between the two, so the share of the threads in that gain was not measured. The routed database was the same byte for byte, and so were the slacks. No bench and no figure changed.
+
