@@ -41,7 +41,7 @@ This release is the whole regulator as first-cut transistors with the controller
 
 ## Results
 
-Every figure below comes from the CI run of commit CIRUN on 2026-12-24 (`.ci/run` on a clean clone), which ended with SIGNOFF PASS for the drawn cells and SIGNOFF OPEN for the regulator, with only the five rows below marked "not built" open. Every transistor row of the regulator simulates the extracted switch array (capacitance only, less the shorted dummies and the couplings under 0.1 fF, see Departures) and the extracted gate driver, with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
+Every figure below comes from the CI run of commit f052aba on 2026-12-24 (`.ci/run` on a clean clone), which ended with SIGNOFF PASS for the drawn cells and SIGNOFF OPEN for the regulator, with only the five rows below marked "not built" open. Every transistor row of the regulator simulates the extracted switch array (capacitance only, less the shorted dummies and the couplings under 0.1 fF, see Departures) and the extracted gate driver, with the other blocks from their schematics, so signoff labels them "met on the schematic". The offset row holds no array and is a schematic figure. "Worst" is the worst corner or sample.
 
 | Row | Worst figure | Limit | Where | From | Status |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ The quartering takes the start-up's full code to about the load before VOUT reac
 
 The power stage is 255 units of four pfet_01v8_lvt in series (W 3.3 um, L 0.35 um each), grouped 1, 2, 4 ... 128. The stack keeps the leakage of the whole array to 5.9 uA at fast_hot while a unit still gives about 13.6 uA at slow_cold (3.48 mA full scale on the extracted array). The sink draws 0.98 mA at slow_cold, 1.43 mA at tt and 2.25 mA at fast_hot with VOUT at 0.9 V, and nothing while it is off, because VREF_U lies above the limit cycle.
 
-In the step below, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight, and at the upward crossing it takes the mean with the cleared register. In the release, VOUT passes VREF_U within a few cycles, the code halves and the sink pulls VOUT back below VREF. In the start-up the code climbs by eight to full scale, the first exit from under quarters it, and upper catches what is left of the overshoot. The three plots come from the step and startup benches at tt of the CI run of commit CIRUN (`make datasheet-plots`).
+In the step below, the code climbs by one per cycle until VOUT falls below VREF_L, then by eight, and at the upward crossing it takes the mean with the cleared register. In the release, VOUT passes VREF_U within a few cycles, the code halves and the sink pulls VOUT back below VREF. In the start-up the code climbs by eight to full scale, the first exit from under quarters it, and upper catches what is left of the overshoot. The three plots come from the step and startup benches at tt of the CI run of commit f052aba (`make datasheet-plots`).
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
@@ -191,7 +191,7 @@ The crossings show one case that the sign-off corners do not: at fast_cold and f
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. The CI run of commit CIRUN ended `signoff run signoff/switch_array.toml` with "SIGNOFF PASS switch_array: 5 passed; not applicable: lock, lef, rebuilt, goals" and `signoff run signoff/lovdropreg.toml` with "SIGNOFF OPEN lovdropreg (not signed off): 2 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt". The lock check is not applicable in a clone that has no locked copy beside it; the copy in signoff/ equals the locked limits.
+The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. The CI run of commit f052aba ended `signoff run signoff/switch_array.toml` with "SIGNOFF PASS switch_array: 6 passed; not applicable: lef, rebuilt, goals" and `signoff run signoff/lovdropreg.toml` with "SIGNOFF OPEN lovdropreg (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt". Both compared the copy of the limits in signoff/ with the locked limits beside the clone, and the lock check passed.
 
 Besides signoff, the build uses ngspice 45 with d_cosim, Verilator, xschem, Magic (the layout scripts), KLayout (the layout plot and the routed controller's DRC), Yosys, OpenSTA, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, GNU make, Python 3 with the pinned packages in requirements.txt, and the sky130A PDK under $PDK_ROOT.
 
@@ -219,9 +219,20 @@ CI (.ci/run) runs `make test`, then `signoff run signoff/lovdropreg.toml` and `s
 
 The CPU time of each bench in the same CI run, from the elapsed time that ngspice reports at the end of each single-threaded run, against the plan's table:
 
-CPUTABLE
+| Bench | Runs | CPU minutes | Plan |
+|---|---|---|---|
+| startup | 3 | 15.9 | 12 |
+| step | 3 | 22.5 | 20 |
+| dc | 19 | 30.1 | 20 |
+| load | 3 | 26.0 | 12 |
+| iq | 1 | 5.2 | 5 |
+| offset | 30 | 3.6 | 3 |
+| dnl | 22 | 8.2 | 20 |
+| total | 81 | 111.5 | |
 
-CITIME
+The switch_array configuration's dnl bench (all 256 codes at three corners) took 14.3 CPU-minutes in 3 runs. Six of the dc runs and two of the dnl runs are the next part's vsel and fbb settings, which the benches refuse in about 4 s each.
+
+The run printed "CI time: 27.8 minutes of wall time on 8 cores, 149.5 CPU-minutes (user and system of every step)": build 0.3, tests 1.0, the switch_array configuration 10.8 and the regulator's configuration 137.4 CPU-minutes. That is within 30 minutes and 150 CPU-minutes, but with half a CPU-minute to spare. The whole CI took 123.0 CPU-minutes in the run of commit fd2fb0d and 168.4 in the run of commit 96403f7 on the same day, with the same benches but for the load bench's 2 mA ramp, because the machine's speed moves by about a third from hour to hour (note on CI time). The wall time is set by the regulator's flow bench, which signoff starts after every deck has started and which then ran for 10 minutes, 3 of them in the stock flow and 7 in the routed netlist's transistor run, with few other runs beside it; the array's configuration runs beside the regulator's to use those cores.
 
 ## Repository
 

@@ -2,7 +2,7 @@
 
 lovdropreg is a digital low-dropout regulator for SKY130 that gives the always-on logic of a chip a 0.9 V rail from a 1.1 V to 1.4 V battery, at loads from 20 uA to 2 mA. It needs a 10 MHz clock, a 0.945 V reference top from the chip and a 100 nF capacitor off chip. Four clocked comparators read VOUT every 100 ns, and a controller of sky130_fd_sc_hd cells sets how many of 255 PMOS units conduct from VIN to VOUT. At each crossing of VOUT and VREF the code becomes the mean of the codes at the last two crossings (fast current tracking, as in "A 250 mV supply voltage digital low-dropout regulator using a fast current tracking scheme", ETRI Journal, section II-1), so the supply current lands on the load current instead of ringing around it. When the load falls away, the code halves above VREF_U and a discharge sink holds VOUT down until it is back below VREF, so the rail returns within a few microseconds instead of coasting down through the load.
 
-Every figure below comes from the CI run of commit CIRUN on 2026-12-24 (`.ci/run` on a clean clone), unless it names another run. That run ended with SIGNOFF PASS for the drawn cells' configuration. The regulator's configuration ended with SIGNOFF OPEN, so the regulator is not signed off: every row that is built is met, and the five rows of the programmable output and forward body bias, which are not built yet, are open. Each figure says whether it comes from the extracted layout, the schematics or the real-number model. "Extracted" means the Magic extractions (capacitance only) of the switch array and the gate driver, with every other block from its schematic.
+Every figure below comes from the CI run of commit f052aba on 2026-12-24 (`.ci/run` on a clean clone), unless it names another run. That run ended with SIGNOFF PASS for the drawn cells' configuration. The regulator's configuration ended with SIGNOFF OPEN, so the regulator is not signed off: every row that is built is met, and the five rows of the programmable output and forward body bias, which are not built yet, are open. Each figure says whether it comes from the extracted layout, the schematics or the real-number model. "Extracted" means the Magic extractions (capacitance only) of the switch array and the gate driver, with every other block from its schematic.
 
 ## Block diagram
 
@@ -150,7 +150,7 @@ When the load falls, VOUT rises until upper fires, one segment (7.5 mV) above VR
 
 ![Start-up at tt](plots/startup_tt.png)
 
-The start-up from 0 V at 20 uA at tt on transistors with the extracted array, from the startup bench of the CI run of commit CIRUN (`make datasheet-plots SIGNOFF_RUN=...` on that run's build/signoff).
+The start-up from 0 V at 20 uA at tt on transistors with the extracted array, from the startup bench of the CI run of commit f052aba (`make datasheet-plots SIGNOFF_RUN=...` on that run's build/signoff).
 
 ![Load release at tt](plots/release_tt.png)
 
@@ -158,7 +158,7 @@ The release from 2 mA to 20 uA at tt, from the step bench of the same run.
 
 ![Start-up record, model](plots/model_startup_record.png)
 
-The real-number model's start-up at 20 uA on its built-in typical set (`make datasheet-plots`, which runs `make model-trace`): the code climbs by eight to full scale, is quartered at the exit from under, and the loop tracks from there.
+The real-number model's start-up at 20 uA on its built-in typical set (`make datasheet-plots`, which runs `make model-trace`, on the tree of commit f052aba, 2026-12-24): the code climbs by eight to full scale, is quartered at the exit from under, and the loop tracks from there.
 
 ## Stability and start-up of analog blocks
 
@@ -168,7 +168,7 @@ The regulator has no feedback amplifier and no self-biased block. The loop is a 
 
 ![Load step at tt](plots/step_tt.png)
 
-The 20 uA to 2 mA step at tt on transistors with the extracted array, from the step bench of the CI run of commit CIRUN. The code climbs by one per cycle until VOUT falls below VREF_L, then by eight, and at the upward crossing it takes the mean with the cleared register.
+The 20 uA to 2 mA step at tt on transistors with the extracted array, from the step bench of the CI run of commit f052aba. The code climbs by one per cycle until VOUT falls below VREF_L, then by eight, and at the upward crossing it takes the mean with the cleared register.
 
 ![Code currents and DNL](plots/array_dnl.png)
 

@@ -50,3 +50,5 @@ The CI run of commit fd2fb0d printed 27.5 minutes of wall time on 8 cores and 12
 
 **Fix.** .ci/run starts both configurations at once, the array's with three cores (its three long dnl runs), and prints the array's log after the regulator's. The array's runs fill cores that the regulator leaves idle while its flow bench runs alone. flow/run.sh gives the stock flow four threads instead of two, for pin access and routing. Run alone with four threads (`flow/run.sh`, 2026-12-24), the flow took 163 s, global routing 20 s at 311% of one core and detailed routing 78 s at 155%, against 225 s, 41 s at 192% and 109 s at 134% in the CI run of 96403f7 with two threads; the machine's speed differs between the two, so the share of the threads in that gain was not measured. The routed database was the same byte for byte, and so were the slacks. No bench and no figure changed.
 
+**Result.** The CI run of commit f052aba (`.ci/run` on a clean clone, 2026-12-24, 15:21 to 15:49) printed 27.8 minutes of wall time on 8 cores and 149.5 CPU-minutes: build 0.3, tests 1.0, the switch_array configuration 10.8 and the regulator's configuration 137.4. The benches of the regulator took 111.5 CPU-minutes by ngspice's own times, and every figure equalled the run of fd2fb0d. Its machine was between the two earlier ones in speed: the nominal dc run at tt took 117 s to 166 s with eleven runs sharing it, and the routed netlist's transient 417 s against 336 s alone at 15:10. The flow bench started 13 minutes into the regulator's configuration and ran for 10 minutes, so the wall time is still set by it, and the CPU time has half a CPU-minute to spare at this speed. The next cuts are those named above for the flow bench, and in the benches the step bench's 6 us after the release, of which the slowest settling (1.67 us at slow_cold) uses less than 2.
+
