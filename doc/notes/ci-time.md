@@ -44,11 +44,11 @@ The CI run of commit fd2fb0d printed 27.5 minutes of wall time on 8 cores and 12
 
 **What failed.** The CI run of commit 96403f7, which changed only documents after fd2fb0d and the load bench's 2 mA ramp, printed 34.6 minutes of wall time and 168.4 CPU-minutes (build 0.4, tests 1.6, switch_array 14.7, the regulator 151.7), against at most 30 minutes and 150 CPU-minutes. Its benches took 128.9 CPU-minutes against 90.0 in the run of fd2fb0d.
 
-**Cause.** The machine was slower, not the benches. The switch_array configuration's dnl run at tt, an unchanged deck, took 295 s in that run against 163 s in the run of fd2fb0d, and 252 s when it was run again alone at 14:40 the same day. The nominal dc deck at tt, run again alone with signoff's own start-up file, took 84 s at 15:30, and eight copies of it at once took 94 s to 102 s each, so eight runs sharing the machine cost only about 1.2 times one run alone at that hour. The regulator's configuration also started only after the array's had ended (5 minutes), and its flow bench, which signoff starts after every deck has started, ran alone for its last 10 minutes, the stock flow 225 s of it and the routed netlist's transistor run 380 s.
+**Cause.** The machine was slower, not the benches. The switch_array configuration's dnl run at tt, an unchanged deck, took 295 s in that run against 163 s in the run of fd2fb0d, and 252 s when it was run again alone at 14:40 the same day. The nominal dc deck at tt, run again alone with signoff's own start-up file later that afternoon, took 84 s, and eight copies of it at once took 94 s to 102 s each, so eight runs sharing the machine cost only about 1.2 times one run alone at that hour. The regulator's configuration also started only after the array's had ended (5 minutes), and its flow bench, which signoff starts after every deck has started, ran alone for its last 10 minutes, the stock flow 225 s of it and the routed netlist's transistor run 380 s.
 
-**What was tried.** Looser tolerances in the routed netlist's transistor run, each against the unchanged deck on the same day (3,708 points, 336 s): reltol 2e-3 took 253 s for 2,440 points but changed 5 sampled output levels, so it was rejected; vntol 1e-4 with abstol 1e-10 (331 s) and a 10 ns step limit (333 s) saved too little to take. Setting the first dc run's parameters in the deck instead of by alterparam and reset saved about 1.5 s of a 90 s run with signoff's start-up file and gave the same error_mv (2.2726 mV on mismatch sample 1), so it was not taken either.
+**What was tried.** Looser tolerances in the routed netlist's transistor run, all four decks at once with two other runs beside them, each against the unchanged deck (3,708 points, 336 s): reltol 2e-3 took 253 s for 2,440 points but changed 5 sampled output levels, so it was rejected; vntol 1e-4 with abstol 1e-10 (331 s) and a 10 ns step limit (333 s) saved too little to take. Setting the first dc run's parameters in the deck instead of by alterparam and reset saved about 1.5 s of a 90 s run with signoff's start-up file and gave the same error_mv (2.2726 mV on mismatch sample 1), so it was not taken either.
 
-**Fix.** .ci/run starts both configurations at once, the array's with three cores (its three long dnl runs), and prints the array's log after the regulator's. The array's runs fill cores that the regulator leaves idle while its flow bench runs alone. flow/run.sh gives the stock flow four threads instead of two, for pin access and routing. Run alone with four threads (`flow/run.sh`, 2026-12-24), the flow took 163 s, global routing 20 s at 311% of one core and detailed routing 78 s at 155%, against 225 s, 41 s at 192% and 109 s at 134% in the CI run of 96403f7 with two threads; the machine's speed differs between the two, so the share of the threads in that gain was not measured. The routed database was the same byte for byte, and so were the slacks. No bench and no figure changed.
+**Fix.** .ci/run starts both configurations at once, the array's with three cores (its three long dnl runs), and prints the array's log after the regulator's. The array's runs fill cores that the regulator leaves idle while its flow bench runs alone. flow/run.sh gives the stock flow four threads instead of two, for pin access and routing. Run with four threads and one other run on the machine (`flow/run.sh`, 2026-12-24), the flow took 163 s, global routing 20 s at 311% of one core and detailed routing 78 s at 155%, against 225 s, 41 s at 192% and 109 s at 134% in the CI run of 96403f7 with two threads; the machine's speed differs between the two, so the share of the threads in that gain was not measured. The routed database was the same byte for byte, and so were the slacks. No bench and no figure changed.
 
-**Result.** The CI run of commit f052aba (`.ci/run` on a clean clone, 2026-12-24, 15:21 to 15:49) printed 27.8 minutes of wall time on 8 cores and 149.5 CPU-minutes: build 0.3, tests 1.0, the switch_array configuration 10.8 and the regulator's configuration 137.4. The benches of the regulator took 111.5 CPU-minutes by ngspice's own times, and every figure equalled the run of fd2fb0d. Its machine was between the two earlier ones in speed: the nominal dc run at tt took 117 s to 166 s with eleven runs sharing it, and the routed netlist's transient 417 s against 336 s alone at 15:10. The flow bench started 13 minutes into the regulator's configuration and ran for 10 minutes, so the wall time is still set by it, and the CPU time has half a CPU-minute to spare at this speed. The next cuts are those named above for the flow bench, and in the benches the step bench's 6 us after the release, of which the slowest settling (1.67 us at slow_cold) uses less than 2.
+**Result.** The CI run of commit f052aba (`.ci/run` on a clean clone, 2026-12-24, 15:21 to 15:49) printed 27.8 minutes of wall time on 8 cores and 149.5 CPU-minutes: build 0.3, tests 1.0, the switch_array configuration 10.8 and the regulator's configuration 137.4. The benches of the regulator took 111.5 CPU-minutes by ngspice's own times, and every figure equalled the run of fd2fb0d but the load bench's regulation and efficiency, which its 2 mA ramp changed. Its machine was between the two earlier ones in speed: the nominal dc run at tt took 117 s to 166 s with eleven runs sharing it, and the routed netlist's transient 417 s against 336 s with six runs sharing the machine earlier that afternoon. The flow bench started 13 minutes into the regulator's configuration and ran for 10 minutes, so the wall time is still set by it, and the CPU time has half a CPU-minute to spare at this speed. The next cuts are those named above for the flow bench. The step bench's 6 us after the release is not one: in the release plot at tt of this run, VOUT still rises by about 4 mV from 14 us to 16 us, so a run ending at 16 us would fail its own drift check of the last 2 us (read from the plot, not run).
 

@@ -14,7 +14,7 @@ ldo_ctrl goes through the stock OpenROAD-flow-scripts flow on sky130hd, from rtl
 | HOLD_SLACK_MARGIN | 0.2 ns | hold is repaired 0.2 ns past zero, so small differences in the final extraction keep it positive |
 | DONT_USE_CELLS | adds sky130_fd_sc_hd__dlygate4sd3_1 | its ss model fails in ngspice (note on the routed netlist run) |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.55 | a small block with room for the hold buffers |
-| NUM_CORES | 4 | given on the command line in flow/run.sh. The flow bench runs last in the sign-off, when most cores are idle, and pin access and routing, the only steps that use more than one thread, take most of its time |
+| NUM_CORES | 4 | given on the command line in flow/run.sh. The flow bench runs last in the sign-off, when most cores are idle, and most of its time goes to pin access and routing, which use more than one thread |
 
 SYNTH_ARGS is passed to both of the flow's `synth` calls. With -noabc, Yosys skips the technology-independent ABC pass inside `synth`, and the only ABC run left is the flow's own mapping to the kit's Liberty (one "Executing ABC pass" in 1_2_yosys.log). That pass is the one that the kit's note on Yosys and ABC is about.
 
