@@ -232,7 +232,7 @@ The CPU time of each bench in the same CI run, from the elapsed time that ngspic
 
 The switch_array configuration's dnl bench (all 256 codes at three corners) took 14.3 CPU-minutes in 3 runs. Six of the dc runs and two of the dnl runs are the next part's vsel and fbb settings, which the benches refuse in about 4 s each.
 
-The run printed "CI time: 27.8 minutes of wall time on 8 cores, 149.5 CPU-minutes (user and system of every step)": build 0.3, tests 1.0, the switch_array configuration 10.8 and the regulator's configuration 137.4 CPU-minutes. That is within 30 minutes and 150 CPU-minutes, but with half a CPU-minute to spare. The whole CI took 123.0 CPU-minutes in the run of commit fd2fb0d and 168.4 in the run of commit 96403f7 on the same day, with the same benches but for the load bench's 2 mA ramp, because the machine's speed moves by about a third from hour to hour (note on CI time). The wall time is set by the regulator's flow bench, which signoff starts after every deck has started and which then ran for 10 minutes, 3 of them in the stock flow and 7 in the routed netlist's transistor run, with few other runs beside it; the array's configuration runs beside the regulator's to use those cores.
+The run printed "CI time: 27.8 minutes of wall time on 8 cores, 149.5 CPU-minutes (user and system of every step)": build 0.3, tests 1.0, the switch_array configuration 10.8 and the regulator's configuration 137.4 CPU-minutes. That is within 30 minutes and 150 CPU-minutes, but with half a CPU-minute to spare, and the next CI run, of commit 62a94ee, which changed only the note on CI time and one needless line of .ci/run, printed 26.6 minutes and 153.7 CPU-minutes with every figure the same. The CPU limit is therefore not held at every speed of the machine, and it stands in signoff/pending. The whole CI took 123.0 CPU-minutes in the run of commit fd2fb0d and 168.4 in the run of commit 96403f7 on the same day, with the same benches but for the load bench's 2 mA ramp, because the machine's speed moves by about a third from hour to hour (note on CI time). The wall time is set by the regulator's flow bench, which signoff starts after every deck has started and which then ran for 10 minutes, 3 of them in the stock flow and 7 in the routed netlist's transistor run, with few other runs beside it; the array's configuration runs beside the regulator's to use those cores.
 
 ## Repository
 

@@ -52,3 +52,5 @@ The CI run of commit fd2fb0d printed 27.5 minutes of wall time on 8 cores and 12
 
 **Result.** The CI run of commit f052aba (`.ci/run` on a clean clone, 2026-12-24, 15:21 to 15:49) printed 27.8 minutes of wall time on 8 cores and 149.5 CPU-minutes: build 0.3, tests 1.0, the switch_array configuration 10.8 and the regulator's configuration 137.4. The benches of the regulator took 111.5 CPU-minutes by ngspice's own times, and every figure equalled the run of fd2fb0d but the load bench's regulation and efficiency, which its 2 mA ramp changed. Its machine was between the two earlier ones in speed: the nominal dc run at tt took 117 s to 166 s with eleven runs sharing it, and the routed netlist's transient 417 s against 336 s with six runs sharing the machine earlier that afternoon. The flow bench started 13 minutes into the regulator's configuration and ran for 10 minutes, so the wall time is still set by it, and the CPU time has half a CPU-minute to spare at this speed. The next cuts are those named above for the flow bench. The step bench's 6 us after the release is not one: in the release plot at tt of this run, VOUT still rises by about 4 mV from 14 us to 16 us, so a run ending at 16 us would fail its own drift check of the last 2 us (read from the plot, not run).
 
+**Still open.** The CI run of commit 62a94ee (`.ci/run` on a clean clone, 2026-12-24, 16:05 to 16:32), whose only changes were to this note and a needless `rm` in .ci/run, printed 26.6 minutes of wall time and 153.7 CPU-minutes (build 0.3, tests 1.4, switch_array 12.0, the regulator 140.0), with every figure equal to the run of f052aba. The CPU limit is met or missed by the machine's speed alone, so it stands in signoff/pending. Every bench now simulates only the time that its figures read: the dc bench's open-loop estimate and its 2 us window, the load bench's four windows, the step bench's release with its drift check, the start-up to 0.5 us past its peak and the quiescent window. A cut of ten or more CPU-minutes would have to shorten one of those windows and move its figure, such as the 12 us over which the load bench reads the 1 mA ripple (0.77 mV at slow_cold over 2 us to 12 us against 0.48 mV over 2 us to 8 us, from the load_mid.txt files of the run of 96403f7), or make each time point cheaper.
+
