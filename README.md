@@ -58,7 +58,7 @@ Every figure below comes from the CI run of commit f052aba on 2026-12-24 (`.ci/r
 | startup_overshoot | 9.23 mV | at most 15 mV | fast_hot (tt 8.22, slow_cold 8.08) | extracted array | met |
 | array_dnl | 0.155 LSB | at most 0.5 LSB | tt, 1.1 V, sample 12 of 20, carry codes | extracted array | met |
 | array_monotonic | 1 | 1 | tt, 1.1 V, all 20 samples, carry codes | extracted array | met |
-| quiescent | 13.11 uA | at most 30 uA | tt | extracted array, controller as transistors | met |
+| quiescent | 13.11 uA | at most 30 uA | tt | extracted array; controller as transistors from the kit's cell netlists, which carry no junction areas, so its share reads low | met |
 | model_undershoot | 37.3 mV | at most 60 mV | slow_cold (tt 31.1, fast_hot 25.8) | model | met |
 | model_agreement (goal) | 0.997 | 0.8 to 1.2 | worst model over worst transistor undershoot | model and extracted array | met |
 | logic_bench | 0 failures | 0 | | controller RTL in the model's plant | met |

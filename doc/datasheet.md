@@ -86,7 +86,7 @@ The rows of the specification, with their best, typical (tt) and worst figures o
 | Array DNL, test mode, VIN 1.1 V, VOUT 0.9 V, carry codes | tt, 20 samples | 0.027 LSB | | 0.155 LSB | at most 0.5 LSB | extracted |
 | Array monotonic, carry codes | tt, 20 samples | | every sample | | monotonic | extracted |
 | Array DNL, nominal, all 256 codes, VIN 1.1 V | three corners | 0.018 LSB | 0.028 LSB | 0.054 LSB | at most 0.5 LSB | extracted |
-| Quiescent current from vin_ctrl, settled at 20 uA | tt, 1.2 V | | 13.11 uA | | at most 30 uA | extracted array, controller as transistors |
+| Quiescent current from vin_ctrl, settled at 20 uA | tt, 1.2 V | | 13.11 uA | | at most 30 uA | extracted array; controller as transistors from the kit's cell netlists, which carry no junction areas, so its share reads low |
 | Undershoot, real-number model | three corners | 25.8 mV | 31.1 mV | 37.3 mV | at most 60 mV | model |
 | Model against transistors, worst undershoot | | | 0.997 | | 0.8 to 1.2 | model and extracted |
 | Current efficiency at 2 mA (stretch) | three corners | 99.35 % | 99.46 % | 99.51 % | at least 99 % | extracted |
@@ -125,7 +125,7 @@ The model and its parameters are described in doc/model.md.
 
 | Item | Figure | From |
 |---|---|---|
-| Quiescent current (controller, four comparators, drivers), tt, 1.2 V, 10 MHz, 20 uA | 13.11 uA | extracted array, controller as transistors |
+| Quiescent current (controller, four comparators, drivers), tt, 1.2 V, 10 MHz, 20 uA | 13.11 uA | extracted array; controller as transistors from the kit's cell netlists, which carry no junction areas, so its share reads low |
 | One comparator at 10 MHz | 2.72 uA at tt, 2.84 uA at slow_cold, 2.72 uA at fast_hot | schematic, `make records-runs`, 2026-12-24 |
 | Discharge sink on, VOUT 0.9 V | 0.98 mA at slow_cold, 1.43 mA at tt, 2.25 mA at fast_hot | schematic (note on the discharge sink) |
 | Discharge sink off, leakage and driver | under 25 nA at fast_hot | schematic (note on the discharge sink) |
